@@ -129,7 +129,9 @@ eladia.rules reads the rules from the installed sky130A.tech. tests/test_rules.p
      - ``signoff extract`` on the committed .mag
      - build/extracted/CELL.spice
 
-The finishing step draws the rails and rail contacts, nwell, hvtp, nsdm, psdm, npc, areaid.standardc and prBoundary from the template. It turns the li1 under each signal label into a pin, and puts PC on the met1 track at y = 2.21 um with one mcon down to PC's li1. The PC pin stops 0.17 um short of each side, because a neighbour may run on another phase. VPB is labelled on the n-well and VNB on the p-well pin layer.
+The finishing step draws the rails and rail contacts, nwell, hvtp, nsdm, psdm, npc, areaid.standardc and prBoundary from the template. It turns the li1 under each signal label into a pin, and puts PC on the met1 track at y = 2.21 um with one mcon down to PC's li1. The PC wire is 0.14 um wide and only the mcon's landing pad is 0.23 um tall, so that a via on the 1.87 um track can stand beside it. The wire stops 0.17 um short of each side, because a neighbour may run on another phase, and it stops short of any other met1 of the cell by the met1 spacing. VPB is labelled on the n-well and VNB on the p-well pin layer.
+
+Magic writes the LEF with every piece of li1 and met1 of a net in that net's pin, so a met1 wire of a signal net is part of its pin. Magic writes no cut layer, so the build adds every mcon of the cell to the LEF as an obstruction, as the kit's LEFs list theirs.
 
 The build fixes PYTHONHASHSEED to 0, and the timestamp line of each .mag is written as 0. Two builds give byte-identical .mag and LEF files.
 
@@ -145,12 +147,52 @@ lclayout 0.0.18 found no layout for either central cell, so both are drawn by el
 
 tests/test_lclayout.py keeps the first case as an expected failure with a 50-iteration limit, and signoff/pending lists it.
 
-eladia/layout/ecrl.py draws each cell from a plan checked against the cell table. The n row lies at y = 0.235 um to 0.655 um and the p row at y = 2.065 um to 2.485 um. The band between them holds a row of n gate contacts at y = 0.845 um, a row of p gate contacts at y = 1.345 um and one li1 track. The cross-coupled pair sits at the left end. Y climbs the left edge and reaches the MP2 gate over the li1 track, and Y_N reaches the MP1 gate through one met1 wire at y = 1.43 um. Before it writes a layout the generator checks its nets for shorts and opens and its diffusion, poly, li1 and met1 for their distance from the cell sides.
+eladia/layout/ecrl.py draws each cell from a plan checked against the cell table. The n row lies at y = 0.235 um to 0.655 um and the p row at y = 2.065 um to 2.485 um. The band between them holds a row of n gate contacts at y = 0.845 um, a row of p gate contacts at y = 1.345 um and one li1 track. The p row runs Y_N, MP2, PC, MP1, Y from left to right, opposite to the outputs of the n row, so that each pull-up's gate contact lies beside the output column that drives it. Y climbs the left edge to the MP2 contact and crosses to its p contact over the li1 track. Y_N climbs a column at the right to the MP1 contact and crosses back to its p contact at the left on one met1 wire along the 1.87 um track. Before it writes a layout the generator checks its nets for shorts and opens and its diffusion, poly, li1 and met1 for their distance from the cell sides.
+
+The plans are drawn for pin access. The sky130hd platform routes met1 on a 0.34 um grid, and two mcon landing pads side by side need 0.37 um between centres, so pins on neighbouring tracks block each other at one height. Every input and output column therefore reaches both the 0.85 um and the 1.19 um track. The tracks each pin reaches with an mcon whose landing pad clears the cell's other met1 are listed below, read from the committed LEFs by tests/test_route.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - li1 tracks (um)
+     - met1
+   * - el_ecrl_buf_1
+     - A, A_N
+     - 0.85, 1.19
+     - none
+   * - el_ecrl_buf_1
+     - Y
+     - 0.51, 0.85, 1.19, 1.53
+     - none
+   * - el_ecrl_buf_1
+     - Y_N
+     - 0.51, 0.85, 1.19
+     - wire on the 1.87 um track
+   * - el_ecrl_nand2_1
+     - A, A_N, B, B_N
+     - 0.85, 1.19
+     - none
+   * - el_ecrl_nand2_1
+     - Y
+     - 0.51, 0.85, 1.19, 1.53
+     - none
+   * - el_ecrl_nand2_1
+     - Y_N
+     - 0.51, 0.85, 1.19
+     - wire on the 1.87 um track
+   * - both
+     - PC
+     - none
+     - wire on the 2.21 um track
+
+tests/test_route.py also places each laid-out cell in two rows with sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__tapvpwrvgnd_1 on both sides. Each row holds the cell as drawn and mirrored, and the second row is flipped, so all four orientations meet hd neighbours. Every pin of every copy carries a net to another copy or to an hd cell. OpenROAD then runs global and detailed routing on met1 to met4 with one thread and seed 1, and the test fails on any DRT-0085 or DRT-0087, on any violation left after detailed routing and on any net left without a wire. The same test on the LEFs of the first landing stopped with DRT-0087 for every copy and DRT-0085.
 
 5. Cell widths
 ==============
 
-The widths below come from the lef size items of ``signoff run signoff/eladia.toml`` on the landing that added the two cells. The kit's widths are those of its installed LEF.
+The widths below come from the lef size items of ``signoff run signoff/eladia.toml --only drawn`` on the layouts drawn for pin access. The widths did not change from the first landing. The kit's widths are those of its installed LEF.
 
 .. list-table::
    :header-rows: 1

@@ -84,8 +84,8 @@ def test_diffusion_near_the_side_is_refused():
 
 def test_swapped_pull_ups_are_refused():
     cell = cells.cell("el_ecrl_buf_1")
-    y, mp1, pc, mp2, y_n = ecrl.BUF_1.pfets
-    swapped = (y, mp2, pc, mp1, y_n)
+    y_n, mp2, pc, mp1, y = ecrl.BUF_1.pfets
+    swapped = (y_n, mp1, pc, mp2, y)
     broken = dataclasses.replace(ecrl.BUF_1, pfets=tuple(
         dataclasses.replace(item, x=place.x) for item, place in zip(swapped, ecrl.BUF_1.pfets)))
     with pytest.raises(ecrl.DrawError, match="sits between"):

@@ -50,14 +50,17 @@ N_LICON    = 0.335
 P_LICON    = 2.19
 LOW        = 0.845        # n gate contacts
 UPPER      = 1.345        # p gate contacts
-CROSSING_Y = 1.43         # mcons of the met1 crossing
 RAIL_LI1   = -0.085
+METAL      = 0.14         # met1.1, width of a wire between landing pads
 
 # li1 pad heights over each row of gate contacts
 PAD_LI1 = {
     LOW:   (0.755, 1.095),
     UPPER: (1.265, 1.595),
 }
+
+# met1 routing tracks of the hd platform, which a pin must reach with an mcon
+TRACKS = tuple(round(0.17 + 0.34 * step, 3) for step in range(7))
 
 # li1 heights the plans draw to
 FOOT   = N_LICON - LI1_END                # foot of an output climb
@@ -66,7 +69,10 @@ SHELF  = P_LICON - LI1_END                # bottom of a p contact
 HEAD   = P_LICON + CONTACT + LI1_END      # top of a p contact
 TRACK  = (1.765, 1.935)                   # band track over the p pads
 PC_LI1 = (SHELF, 2.46)
-P_PAD  = PAD_LI1[UPPER]                  # li1 of a p gate contact
+P_PAD  = PAD_LI1[UPPER]                   # li1 of a p gate contact
+REACH  = TRACKS[3] + CONTACT / 2          # an input column up to the 1.19 um track
+CLIMB  = TRACKS[5] + CONTACT / 2          # an output column up to the 1.87 um track
+P_MCON = SHELF + CONTACT / 2              # lowest mcon on a p contact, clear of VPWR
 
 
 class DrawError(RuntimeError):
@@ -108,60 +114,73 @@ class Plan:
     pfets:    tuple
     pads:     tuple
     li1:      tuple       # (net, left, bottom, right, top)
-    crossing: tuple       # (net, x of the first mcon, x of the second)
+    crossing: tuple       # (net, ((x, y) of the first mcon, turns, the second mcon))
     labels:   tuple       # (net, x, y)
 
 
-def pair(y, y_n):
-    """Cross-coupled pull-ups Y, MP1, PC, MP2, Y_N, each gate hard by
-    its output contact."""
+def pair(y_n, y):
+    """Cross-coupled pull-ups Y_N, MP2, PC, MP1, Y, each gate hard by
+    its output contact. The p row runs opposite to the n row, so each
+    pull-up's gate contact lies on the side of the output that drives it."""
     offset = CONTACT / 2 + CONTACT_GATE + GATE_LENGTH / 2
-    return (Contact("Y", y), Gate("MP1", y + offset), Contact("PC", (y + y_n) / 2),
-            Gate("MP2", y_n - offset), Contact("Y_N", y_n))
+    return (Contact("Y_N", y_n), Gate("MP2", y_n + offset), Contact("PC", (y + y_n) / 2),
+            Gate("MP1", y - offset), Contact("Y", y))
 
 
-# Both cells put the pull-ups at the left end. Y climbs the left side and
-# reaches the MP2 gate over the li1 track; the MP1 gate sits under that
-# track, so Y_N crosses to it on one met1 wire.
+# Y climbs the left edge to the MP2 contact and crosses to its p contact
+# at the right end of the p row over the li1 track. Y_N climbs a column at
+# the right to the MP1 contact and crosses back to its p contact at the
+# left end on one met1 wire along the 1.87 um track. Each input column
+# reaches both the 0.85 um and the 1.19 um track, and each output column
+# the same two, so a pin beside another on the next track still has a
+# height of its own.
 BUF_1 = Plan(
     sites=4,
     nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Contact("VGND", 0.75),
            Gate("MN2", 0.99), Contact("Y_N", 1.205)),
     pfets=pair(0.295, 1.205),
-    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.05, LOW),
-          Pad("MP1", 0.51, UPPER), Pad("MP2", 1.05, UPPER)),
-    li1=(("Y",   0.085, FOOT,      0.255, HEAD),
-         ("Y",   0.085, TRACK[0],  1.135, TRACK[1]),
-         ("Y",   0.965, P_PAD[0],  1.135, TRACK[1]),
-         ("Y_N", 1.305, FOOT,      1.475, HEAD),
-         ("Y_N", 1.12,  FOOT,      1.475, KNEE),
-         ("Y_N", 1.12,  SHELF,     1.475, HEAD),
-         ("Y_N", 0.425, P_PAD[0],  0.615, P_PAD[1]),
+    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW),
+          Pad("MP2", 0.51, UPPER), Pad("MP1", 1.55, UPPER)),
+    li1=(("Y",   0.085, FOOT,      0.255, TRACK[1]),
+         ("Y",   0.085, P_PAD[0],  0.595, P_PAD[1]),
+         ("Y",   0.085, TRACK[0],  1.29,  TRACK[1]),
+         ("Y",   1.12,  TRACK[0],  1.29,  HEAD),
+         ("A_N", 0.425, LOW - LI1_END, 0.935, LOW + CONTACT + LI1_END),
+         ("A_N", 0.765, LOW - LI1_END, 0.935, REACH),
+         ("A",   1.105, LOW - LI1_END, 1.275, REACH),
+         ("Y_N", 1.12,  FOOT,      1.635, KNEE),
+         ("Y_N", 1.465, FOOT,      1.635, CLIMB),
          ("PC",  0.665, PC_LI1[0], 0.835, PC_LI1[1])),
-    crossing=("Y_N", 0.51, 1.39),
-    labels=(("A_N", 0.51, 0.93), ("A", 1.05, 0.93), ("Y", 0.17, 1.00),
-            ("Y_N", 1.39, 1.00), ("PC", 0.75, 2.21)),
+    crossing=("Y_N", ((1.55, TRACKS[5]), (0.295, TRACKS[5]), (0.295, P_MCON))),
+    labels=(("A_N", 0.51, 0.93), ("A", 1.19, 0.93), ("Y", 0.17, 1.00),
+            ("Y_N", 1.55, 1.00), ("PC", 0.75, 2.21)),
 )
 
-# The n chain runs Y, A, n1, B, VGND, A_N, Y_N, B_N, VGND. Y_N climbs
-# from the middle of the chain between the A_N and B_N pads.
+# The n chain runs Y, A, n1, B, VGND, A_N, Y_N, B_N, VGND. The gap between
+# B and A_N holds one wide VGND contact, which keeps the B gate clear of
+# the A_N gate contact by the poly spacing. Y_N climbs straight up from
+# its contact between the A_N and B_N columns.
 NAND2_1 = Plan(
     sites=6,
-    nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Gate("MN2", 0.99), Contact("VGND", 1.205),
-           Gate("MN3", 1.50), Contact("Y_N", 1.93), Gate("MN4", 2.145), Contact("VGND", 2.36)),
+    nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Gate("MN2", 1.28), Contact("VGND", 1.5675),
+           Gate("MN3", 1.855), Contact("Y_N", 2.07), Gate("MN4", 2.285), Contact("VGND", 2.50)),
     pfets=pair(0.295, 1.205),
-    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.05, LOW), Pad("MN3", 1.59, LOW),
-          Pad("MN4", 2.27, LOW), Pad("MP1", 0.51, UPPER), Pad("MP2", 1.05, UPPER)),
-    li1=(("Y",   0.085, FOOT,      0.255, HEAD),
-         ("Y",   0.085, TRACK[0],  1.135, TRACK[1]),
-         ("Y",   0.965, P_PAD[0],  1.135, TRACK[1]),
-         ("Y_N", 1.845, FOOT,      2.015, HEAD),
-         ("Y_N", 1.12,  SHELF,     2.015, HEAD),
-         ("Y_N", 0.425, P_PAD[0],  0.615, P_PAD[1]),
+    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW), Pad("MN3", 1.73, LOW),
+          Pad("MN4", 2.41, LOW), Pad("MP2", 0.51, UPPER), Pad("MP1", 2.07, UPPER)),
+    li1=(("Y",   0.085, FOOT,      0.255, TRACK[1]),
+         ("Y",   0.085, P_PAD[0],  0.595, P_PAD[1]),
+         ("Y",   0.085, TRACK[0],  1.29,  TRACK[1]),
+         ("Y",   1.12,  TRACK[0],  1.29,  HEAD),
+         ("A",   0.425, LOW - LI1_END, 0.935, LOW + CONTACT + LI1_END),
+         ("A",   0.765, LOW - LI1_END, 0.935, REACH),
+         ("B",   1.105, LOW - LI1_END, 1.275, REACH),
+         ("A_N", 1.645, LOW - LI1_END, 1.815, REACH),
+         ("B_N", 2.325, LOW - LI1_END, 2.495, REACH),
+         ("Y_N", 1.985, FOOT,      2.155, CLIMB),
          ("PC",  0.665, PC_LI1[0], 0.835, PC_LI1[1])),
-    crossing=("Y_N", 0.51, 1.93),
-    labels=(("A", 0.51, 0.93), ("B", 1.05, 0.93), ("A_N", 1.59, 0.93), ("B_N", 2.27, 0.93),
-            ("Y", 0.17, 1.00), ("Y_N", 1.93, 1.00), ("PC", 0.75, 2.21)),
+    crossing=("Y_N", ((2.07, TRACKS[5]), (0.295, TRACKS[5]), (0.295, P_MCON))),
+    labels=(("A", 0.51, 0.93), ("B", 1.19, 0.93), ("A_N", 1.73, 0.93), ("B_N", 2.41, 0.93),
+            ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", 0.75, 2.21)),
 )
 
 PLANS = {
@@ -284,23 +303,31 @@ def draw_pad(canvas, pad, end, net):
     canvas.rect(POLY, pad.x - half - POLY_END, pad.level - POLY_ENCLOSURE,
                 pad.x + half + POLY_END, top + POLY_ENCLOSURE)
 
-    # Gate poly carried on into the pad
+    # Gate poly carried on into the pad, then across to it
     if pad.level > high:
         canvas.rect(POLY, x - GATE_LENGTH / 2, high, x + GATE_LENGTH / 2, top)
     else:
         canvas.rect(POLY, x - GATE_LENGTH / 2, pad.level, x + GATE_LENGTH / 2, low)
+    canvas.rect(POLY, min(x, pad.x) - GATE_LENGTH / 2, pad.level - POLY_ENCLOSURE,
+                max(x, pad.x) + GATE_LENGTH / 2, top + POLY_ENCLOSURE)
 
     bottom, ceiling = PAD_LI1[pad.level]
     canvas.rect(LI1, pad.x - half, bottom, pad.x + half, ceiling, net)
 
 
 def draw_crossing(canvas, crossing):
-    _, first, second = crossing
+    """A met1 wire through its turns, with an mcon and landing pad at each end."""
+    _, points = crossing
     half = CONTACT / 2
-    for x in (first, second):
-        canvas.rect(MCON, x - half, CROSSING_Y - half, x + half, CROSSING_Y + half)
-    canvas.rect(MET1, first - half - MET1_END, CROSSING_Y - half - MET1_SIDE,
-                second + half + MET1_END, CROSSING_Y + half + MET1_SIDE)
+    for x, y in (points[0], points[-1]):
+        canvas.rect(MCON, x - half, y - half, x + half, y + half)
+        canvas.rect(MET1, x - half - MET1_END, y - half - MET1_SIDE,
+                    x + half + MET1_END, y + half + MET1_SIDE)
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise DrawError(f"the {crossing[0]} crossing turns off the grid at ({x1}, {y1})")
+        canvas.rect(MET1, min(x0, x1) - METAL / 2, min(y0, y1) - METAL / 2,
+                    max(x0, x1) + METAL / 2, max(y0, y1) + METAL / 2)
 
 
 def render(cell, plan):

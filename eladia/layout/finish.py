@@ -266,21 +266,53 @@ class Finisher:
                 continue
             if y + MET1_WIDTH / 2 + MET1_SPACE > rails["VPWR"]["bottom"] + 1e-9:
                 continue
-            wire = box(PIN_TRACK_MARGIN, y - MCON_SIZE / 2 - MET1_ENCLOSURE,
-                       width - PIN_TRACK_MARGIN, y + MCON_SIZE / 2 + MET1_ENCLOSURE)
-            if not (met1 & db.Region(wire).sized(um(MET1_SPACE))).is_empty():
-                continue
             for x in columns:
                 via = box(x - MCON_SIZE / 2, y - MCON_SIZE / 2, x + MCON_SIZE / 2, y + MCON_SIZE / 2)
+                pad = box(x - MCON_SIZE / 2 - MET1_END, y - MCON_SIZE / 2 - MET1_ENCLOSURE,
+                          x + MCON_SIZE / 2 + MET1_END, y + MCON_SIZE / 2 + MET1_ENCLOSURE)
                 if not (db.Region(via) - net).is_empty():
                     continue
                 if not (mcon & db.Region(via).sized(um(MCON_SPACE))).is_empty():
                     continue
+                wire = self.track_span(met1, width, y, pad)
+                if wire is None:
+                    continue
                 self.insert(MCON, via)
-                self.insert(MET1, wire)
-                self.label(MET1_PIN, MET1_LABEL, "PC", wire, (x, y))
+                for shape in (wire, pad):
+                    self.insert(MET1, shape)
+                    self.insert(MET1_PIN, shape)
+                self.insert(MET1_LABEL, db.Text("PC", db.Trans(um(x), um(y))))
                 return
         raise FinishError(f"{self.cell.name}: no inner met1 track reaches PC's li1 with an mcon")
+
+    @staticmethod
+    def track_span(met1, width, y, pad):
+        """The PC wire along one track, as long as the cell's other met1 allows.
+
+        The wire is drawn at least width so that a via on the next track can
+        stand beside it, and only the mcon's landing pad takes the full
+        enclosure. Other met1 is kept at the spacing rule by boxes grown
+        square, which is never closer than the rule.
+        """
+        left, right = PIN_TRACK_MARGIN, width - PIN_TRACK_MARGIN
+        bottom, top = y - MET1_WIDTH / 2, y + MET1_WIDTH / 2
+        space = um(MET1_SPACE)
+        for polygon in met1.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                grown = piece.bbox().enlarged(space, space)
+                if grown.overlaps(pad):
+                    return None
+                if grown.top * DBU <= bottom + 1e-9 or grown.bottom * DBU >= top - 1e-9:
+                    continue
+                if grown.right <= pad.left:
+                    left = max(left, grown.right * DBU)
+                elif grown.left >= pad.right:
+                    right = min(right, grown.left * DBU)
+                else:
+                    return None
+        if right - left < MET1_PITCH:
+            return None
+        return box(left, bottom, right, top)
 
     def wells(self, width):
         nwell = self.template["layers"]["nwell"]

@@ -11,5 +11,5 @@ set lef  $env(ELADIA_LEF)
 
 load $mag
 select top cell
-lef write $lef -hide
+lef write $lef
 quit -noprompt

@@ -4,7 +4,7 @@ eladia is a library of dual-rail adiabatic (charge-recovery) standard cells for 
 
 ## 1. Set-up
 
-The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngspice and `signoff` on the PATH, and Python 3.11 or newer. Two commands then build and test the library.
+The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngspice, OpenROAD and `signoff` on the PATH, the sky130hd platform of OpenROAD-flow-scripts under `FLOW_HOME`, and Python 3.11 or newer. Two commands then build and test the library.
 
 | Command | What it does |
 |---|---|
