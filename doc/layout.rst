@@ -143,7 +143,7 @@ lclayout 0.0.18 found no layout for either central cell, so both are drawn by el
 * It may put a poly contact on any grid row, so it cannot keep them in the band that npc and psdm allow.
 * Two runs of the meta placer on el_ecrl_buf_1 chose mirrored placements.
 
-tests/test_lclayout.py keeps the first case as an expected failure with a 50-iteration limit, and signoff/pending lists it.
+tests/test_lclayout.py keeps the first case as an expected failure with a 50-iteration limit, and signoff/pending lists it. The failure counts as expected only when lclayout's log ends with "Failed to create layout", so any other error of the run fails the test.
 
 eladia/layout/ecrl.py draws each cell from a plan checked against the cell table. The n row lies at y = 0.235 um to 0.655 um and the p row at y = 2.065 um to 2.485 um. The band between them holds a row of n gate contacts at y = 0.845 um, a row of p gate contacts at y = 1.345 um and one li1 track. The cross-coupled pair sits at the left end. Y climbs the left edge and reaches the MP2 gate over the li1 track, and Y_N reaches the MP1 gate through one met1 wire at y = 1.43 um. Before it writes a layout the generator checks its nets for shorts and opens and its diffusion, poly, li1 and met1 for their distance from the cell sides.
 

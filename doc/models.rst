@@ -302,6 +302,8 @@ The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are liste
      - 9.19
      - 9.93
 
+tests/test_figures.py characterises el_ecrl_buf_1 again at tt_025C_1v80 on every slew and the two lightest loads, which keeps the settling time and the charges on the same runs as the full grid. Its delay, transition, capacitance and leakage figures must meet lib/eladia__tt_025C_1v80.lib within 0.01%. The test also compares the leakage of one PC-high state, within 1%, with an operating point from a deck of its own, and the settling time with four delays and five transitions of the slowest arc at the first slew.
+
 The delay tables take only held input states, which are what signoff drives. With the four-phase return to null the rise is up to 8.8% slower at tt and 7.4% slower at ss than the table at 2 fF. Those runs are kept in build/char/C/details.json and not in the Liberty file.
 
 8. Stage time

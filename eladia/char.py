@@ -428,7 +428,10 @@ class Wave:
     values: dict
 
     def __getitem__(self, name):
-        return self.values[name]
+        try:
+            return self.values[name]
+        except KeyError:
+            raise CharError(f"the wave holds no {name}") from None
 
 
 def read_wave(path, probes, stop=0.0):

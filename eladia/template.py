@@ -184,11 +184,15 @@ def measure_cell(layout, name):
     for layer, gds in BAND_LAYERS.items():
         region = shapes(layout, cell, gds, name, layer)
         extent = region.bbox()
+
+        # Overhang first, so that a layer short of a side edge is reported as
+        # such and not as one that misses the edge
+        overhang = overhangs(extent, box, name, layer)
         left = side_extent(region, box.left, 1, name, layer)
         right = side_extent(region, box.right, -1, name, layer)
         samples[("layers", layer, "bottom")] = [extent.bottom - y0]
         samples[("layers", layer, "top")] = [extent.top - y0]
-        samples[("layers", layer, "overhang")] = overhangs(extent, box, name, layer)
+        samples[("layers", layer, "overhang")] = overhang
         samples[("layers", layer, "side_bottom")] = [left.bottom - y0, right.bottom - y0]
         samples[("layers", layer, "side_top")] = [left.top - y0, right.top - y0]
         geometry["notched"][layer] = region.count() != 1 or region.area() != extent.area()

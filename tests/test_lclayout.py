@@ -6,15 +6,33 @@ import pytest
 
 from eladia import build, cells, netlist
 
+# The last line lclayout 0.0.18 prints when no placement candidate routes
+NO_ROUTE = "Exception: Failed to create layout"
 
-@pytest.mark.xfail(strict=True, raises=build.BuildError,
+
+class RoutingFailed(Exception):
+    pass
+
+
+def log_lines(work):
+    log = work / "lclayout.log"
+    assert log.is_file(), "lclayout left no log"
+    return log.read_text(errors="replace").strip().splitlines()
+
+
+@pytest.mark.xfail(strict=True, raises=RoutingFailed,
                    reason="listed miss: lclayout 0.0.18 finds no route for the "
                           "cross-coupled pair (signoff/pending plan:lclayout:ecrl)")
 def test_lclayout_lays_out_the_buffer(tmp_path):
     cell = cells.cell("el_ecrl_buf_1")
     placer = tmp_path / "el_ecrl_buf_1.placer.sp"
     placer.write_text(netlist.placer_netlist(cell))
-    gds = build.place_and_route(cell, placer, tmp_path)
+    try:
+        gds = build.place_and_route(cell, placer, tmp_path)
+    except build.BuildError as error:
+        # Any failure but the routing one is a fault of the flow
+        assert log_lines(tmp_path)[-1:] == [NO_ROUTE], error
+        raise RoutingFailed(str(error)) from error
     assert gds.stat().st_size > 0
 
 
@@ -24,3 +42,14 @@ def test_lclayout_failure_is_an_error(tmp_path):
     placer.write_text("* no subcircuit here\n")
     with pytest.raises(build.BuildError):
         build.place_and_route(cell, placer, tmp_path)
+    assert NO_ROUTE not in log_lines(tmp_path)
+
+
+def test_missing_technology_file_is_no_routing_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "TECH", tmp_path / "absent_lclayout.py")
+    cell = cells.cell("el_ecrl_buf_1")
+    placer = tmp_path / "el_ecrl_buf_1.placer.sp"
+    placer.write_text(netlist.placer_netlist(cell))
+    with pytest.raises(build.BuildError):
+        build.place_and_route(cell, placer, tmp_path)
+    assert NO_ROUTE not in log_lines(tmp_path)

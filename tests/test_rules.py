@@ -142,6 +142,31 @@ def test_missing_drc_section_fails(tmp_path, tech_text):
         rules.read(path=copy_with(tmp_path, text))
 
 
+def with_second_mcon_width(tech_text, value, first):
+    """The tech text with a second mcon.1 width line, before or after the kit's."""
+    line = MCON_WIDTH.search(tech_text)[0]
+    second = line.replace(" 170 ", f" {value} ")
+    pair = (second, line) if first else (line, second)
+    return tech_text.replace(line, "\n".join(pair))
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_repeated_rule_of_one_value_passes(tmp_path, tech_text, first):
+    text = with_second_mcon_width(tech_text, 170, first)
+    assert text.count("(mcon.1)") == tech_text.count("(mcon.1)") + 1
+    assert rules.read(path=copy_with(tmp_path, text))["mcon_width"] == 0.17
+
+
+@pytest.mark.parametrize("value", [165, 175])
+@pytest.mark.parametrize("first", [True, False])
+def test_repeated_rule_of_differing_values_fails(tmp_path, tech_text, value, first):
+    text = with_second_mcon_width(tech_text, value, first)
+    order = (value, 170) if first else (170, value)
+    with pytest.raises(RuleError, match=rf"width rule \(mcon\.1\) for mcon_width has differing values: "
+                                        rf"line \d+ = {order[0]}, line \d+ = {order[1]}$"):
+        rules.read(path=copy_with(tmp_path, text))
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RuleError, match="not found"):
         rules.read(path=tmp_path / "absent.tech")

@@ -43,9 +43,13 @@ def kit():
     return template.load(template.gds_path())
 
 
-def draw_cell(layout, name, sites=3, width=None, skip=(), moved=None):
-    """A cell on the hd template, with layers left out or edges moved."""
+def draw_cell(layout, name, sites=3, width=None, skip=(), moved=None, sides=None):
+    """A cell on the hd template, with layers left out or edges moved.
+
+    MOVED gives a layer's bottom and top, SIDES its left and right edge.
+    """
     moved = moved or {}
+    sides = sides or {}
     width = sites * FAKE["site"] if width is None else width
     height = FAKE["height"]
     cell = layout.create_cell(template.PREFIX + name)
@@ -64,7 +68,8 @@ def draw_cell(layout, name, sites=3, width=None, skip=(), moved=None):
         if layer in skip:
             continue
         bottom, top = moved.get(layer, (bottom, top))
-        box(gds, -overhang, bottom, width + overhang, top)
+        left, right = sides.get(layer, (-overhang, width + overhang))
+        box(gds, left, bottom, right, top)
     return cell
 
 
@@ -300,6 +305,41 @@ def test_rail_that_differs_fails(tmp_path):
     layout.write(str(path))
     with pytest.raises(TemplateError, match="must be one value"):
         template.build(path, cells=("plain", "wide"))
+
+
+# One grid step short of either side edge, and exactly on it
+WIDTH = 3 * FAKE["site"]
+SHORT = {"left": (5, WIDTH + 190), "right": (-190, WIDTH - 5)}
+ON    = {"left": (0, WIDTH + 190), "right": (-190, WIDTH)}
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_layer_on_a_side_edge_passes(tmp_path, side):
+    path = write_gds(tmp_path / "edge.gds", {"full": {}, "edge": {"sides": {"nwell": ON[side]}}})
+    built = template.build(path, cells=("full", "edge"))
+    assert built["layers"]["nwell"]["overhang"] == {
+        "least": 0.0, "least_cell": "edge", "greatest": 0.19, "greatest_cell": "full"}
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_layer_short_of_a_side_edge_fails(tmp_path, side):
+    path = write_gds(tmp_path / "short.gds", {"full": {}, "short": {"sides": {"nwell": SHORT[side]}}})
+    with pytest.raises(TemplateError, match=r"nwell in cell short stops short of a side edge"):
+        template.build(path, cells=("full", "short"))
+
+
+def test_layer_that_misses_a_side_edge_fails(tmp_path):
+    """nwell stops short on the left, with a detached piece beyond that
+    edge that carries its extent past the cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_cell(layout, "full")
+    odd = draw_cell(layout, "detached", sides={"nwell": SHORT["left"]})
+    odd.shapes(layout.layer(*FAKE["layers"]["nwell"][0])).insert(db.Box(-300, 1400, -100, 1600))
+    path = tmp_path / "detached.gds"
+    layout.write(str(path))
+    with pytest.raises(TemplateError, match=r"nwell in cell detached does not reach the side edge at x = 0"):
+        template.build(path, cells=("full", "detached"))
 
 
 def test_missing_gds_fails(tmp_path):
