@@ -60,7 +60,7 @@ The twelve findings of the plan's review are listed below.
      - An energy hand check wide enough for the formula also passed an integral over two periods.
      - high
      - The energy is checked in the same run against the sum over every device and source within 5%.
-     - eladia char checks the energy of each cell in the same run against the sum of conduction loss and stored energy within 5%, and tests/test_char.py fails that check for a one-period window or a missing halving. The comparison with the hd cell is step 4 and not built yet.
+     - eladia char checks every run of the energy table, at every slew, in the same session against the sum over the cell's own devices within 5%. tests/test_energy.py fails for a one-period window, a missing halving or an integrator that keeps only the power drawn from PC, on a capacitor charged in one period and emptied in the next and on one charged and recovered through 10 kOhm, and it compares the Liberty energy of el_ecrl_buf_1 at one point with a second simulation. The comparison with the hd cell is step 4 and not built yet.
    * - R9
      - Sizing at the edge of the pass count made signoff's 30 fixed samples fail often.
      - medium
@@ -99,4 +99,4 @@ The second review of the plan raised the cases below. Each stands in signoff/pen
      - Hold of el_cmos2ad_1's input lasts to the end of PC's falling ramp. The block's static inputs are constrained to match, and the Verilog model gives x on a violation. Step 3 builds the cell with this rule.
    * - S2
      - An energy window of one PC period holds only one edge of the hd cell, so the comparison is off by up to a factor of two.
-     - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_char.py fails for a single-period window or a missing halving. The hd cell's side of the comparison is step 4 and stands in signoff/pending.
+     - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_energy.py fails for a single-period window or a missing halving. The hd cell's side of the comparison is step 4 and stands in signoff/pending.

@@ -31,7 +31,27 @@ Each ECRL gate is modelled as one stored bit clocked by its own PC phase, with o
      - 0
      - 0
 
-While PC is low the undriven output sits at the residual of the pull-up, near 0.75 V at tt_025C_1v80. Y and Y_N therefore read 0 up to 0.6 vdd and 1 from 0.9 vdd, and no output is three-state.
+As PC falls, the high output follows it down until its pull-up turns off, and it is then left undriven at the residual of the pull-up. The low output goes below VGND during the same fall. Its tree lets go of it once the inputs are null, and it drives the gate of the other output's pull-up, whose source and drain fall with PC and draw the gate down through the gate capacitance. It stays there until the next pair arrives.
+
+The levels on the extracted cells are listed below. Each range covers every input sequence in the four-phase order at tt_025C_1v80, with the nominal 25 ns PC ramp, 2 fF on each output and ideal sources, read in the last of three periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - el_ecrl_buf_1
+     - el_ecrl_nand2_1
+   * - residual of the output that fell, as PC reaches 0 V
+     - 0.555 V to 0.562 V
+     - 0.557 V to 0.577 V
+   * - the same output a quarter period later, where the next PC rise starts
+     - 0.476 V to 0.487 V
+     - 0.482 V to 0.499 V
+   * - lowest level of the low output during the PC fall
+     - -0.316 V to -0.303 V
+     - -0.311 V to -0.289 V
+
+test_residual_and_dip_of_the_extracted_cells in tests/test_energy.py measured these levels, printed them in the run ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k residual`` and holds them to the bounds it states. The residual stays below 0.6 vdd, so Y and Y_N read 0 up to 0.6 vdd and 1 from 0.9 vdd, and no output is three-state.
 
 The rows were checked on the extracted el_ecrl_buf_1 at tt_025C_1v80 with a 1 ns PC ramp and 4 fF on each output. With A high at the rising edge, Y rose to 1.80 V and Y_N stayed at 0 V. When the pair went to null 19 ns into the high part of PC, both outputs were unchanged 20 ns later. When the pair went instead to the opposite valid pair, the outputs had swapped 20 ns later. A gate is therefore transparent to a valid pair for the whole time PC is high, and only the four-phase order, in which the driver returns to null before it gives the next pair, keeps a stored value.
 
@@ -254,7 +274,9 @@ The index grids and definitions are listed below.
    * - leakage
      - DC power of every source with PC high and low in each input state
    * - energy per cycle
-     - PC and VPWR energy over two steady periods with the data toggling, halved, at 2 fF, checked in the same run against the sum of the conduction loss and the change of stored energy within 5%
+     - net energy from PC, VPWR and VPB over two steady periods with the data toggling, halved, at 2 fF, the largest of the toggling input sequences, with charge returned to PC counted back
+   * - energy check
+     - every run of the energy table, at every slew, probed again in the same session and held within 5% of the sum over the cell's own devices, which is the conduction loss of the transistors and the change of stored energy in the extracted capacitors and the loads, less the energy from the input sources
 
 The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are listed below. They come from the build/lib files of the ``make library`` run of the landing that added characterisation.
 
@@ -303,6 +325,12 @@ The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are liste
      - 9.93
 
 The delay tables take only held input states, which are what signoff drives. With the four-phase return to null the rise is up to 8.8% slower at tt and 7.4% slower at ss than the table at 2 fF. Those runs are kept in build/char/C/details.json and not in the Liberty file.
+
+``eladia char`` writes no Liberty file when a slew lacks its energy check or fails it. In the ``make library`` run of the change that added the check at every slew, the figure and the device sum differed by -0.53% to +0.14% over every slew, toggling sequence, cell and corner. build/char/C/details.json keeps each check under energy_check.
+
+tests/test_energy.py compares the energy at one point with a second simulation. At el_ecrl_buf_1, tt_025C_1v80, a 15 ns PC slew and 2 fF, the Liberty file gives 14.92 fJ per cycle. A deck with ideal sources that the test writes itself, integrated by ngspice's own measure, gives 15.09 fJ, and the test holds the two within 3%. The hand figure of the residual and of the turn-on step, from the extracted capacitance of each output plus its load and from the levels of the same deck, is 2.94 fJ. The rest lies outside the formula. It includes the current of the pull-up whose gate is the low output below VGND, which opens before the rising output turns on and conducts into the output that its tree holds at VGND. The hand figure is therefore held only as a lower bound.
+
+The same file runs two known capacitors on the cell's bench through the energy code. 10 fF charged from VPWR in one period and emptied in the next gives 16.02 fJ per cycle against CV^2/2 of 16.2 fJ, and the test holds it within 3%. 10 fF charged and recovered through 10 kOhm by the 25 ns PC ramps gives 0.248 fJ against 2(RC/T)CV^2 of 0.26 fJ for a ramp time T, and the test holds it within 5%. The energy drawn from PC alone would be about 16 fJ. ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py`` prints the figures of this paragraph.
 
 8. Stage time
 =============

@@ -12,7 +12,7 @@ import statistics
 import subprocess
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import cells, liberty
@@ -351,7 +351,7 @@ def bench(cell, corner, netlist):
 
 def control(cell, runs):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    standing, load, options = {}, None, None
+    standing, load, options, saved = {}, None, None, ()
     for run in runs:
         if run.options != options:
             lines.append(f"option {run.options}")
@@ -362,9 +362,10 @@ def control(cell, runs):
         if run.load != load:
             lines += [f"alter cload_{pin.lower()} = {run.load:.6g}" for pin in cell.outputs]
             load = run.load
-        if run.saves:
+        if run.saves != saved:
             # A save list replaces the default one, so all is named with it
             lines.append("save all " + " ".join(run.saves))
+            saved = run.saves
         if run.stop:
             lines.append(f"tran {QUICK:.6g} {run.stop:.12g} {run.start:.12g} {MAX_STEP:.6g}")
         else:
@@ -374,8 +375,10 @@ def control(cell, runs):
 
 
 def deck_text(cell, corner, netlist, runs):
-    if any(run.saves for run in runs[:-1]):
-        raise CharError("only the last run of a session may save more than the default")
+    # A save list holds for the rest of the session
+    first = next((index for index, run in enumerate(runs) if run.saves), len(runs))
+    if any(run.saves != runs[first].saves for run in runs[first:]):
+        raise CharError("the runs that save more than the default must come last and save the same")
     lines = [f"* eladia char {cell.name} at {corner.name}", *header(corner),
              f'.include "{netlist.path.resolve()}"', *bench(cell, corner, netlist),
              *control(cell, runs), ".end"]
@@ -588,14 +591,24 @@ def largest(values):
     return max(values, key=lambda item: item[1])
 
 
-def cycle_energy(wave, voltage, current, start, period=PERIOD, periods=2):
+def probe(wave, name):
+    try:
+        return wave[name]
+    except KeyError:
+        raise CharError(f"the run holds no {name}") from None
+
+
+def cycle_energy(wave, voltage, current, start, period=PERIOD, periods=PERIODS - 1):
     """Energy that a source gives in one PC cycle, over whole periods.
 
     Data toggling every cycle repeats over two periods, so the window holds
-    both of them and the figure is their mean.
+    both of them and the figure is their mean. Power is signed, so charge
+    that returns to the source counts back.
     """
-    volts = wave[voltage] if isinstance(voltage, str) else [voltage] * len(wave.time)
-    power = [-v * i for v, i in zip(volts, wave[current])]
+    if periods < 1 or periods != int(periods):
+        raise CharError(f"an energy window of {periods} periods is no whole number of them")
+    volts = probe(wave, voltage) if isinstance(voltage, str) else [voltage] * len(wave.time)
+    power = [-v * i for v, i in zip(volts, probe(wave, current))]
     return integral(wave.time, power, start, start + periods * period) / periods
 
 
@@ -608,14 +621,14 @@ def device_energy(wave, netlist, loads, start, stop):
     def volts(node):
         if node in ("0", "gnd"):
             return [0.0] * len(wave.time)
-        return wave[node_vector(netlist, node)]
+        return probe(wave, node_vector(netlist, node))
 
     total = 0.0
     for device in netlist.devices:
         drain, gate, source, bulk = (volts(node) for node in device[2:])
-        channel = wave[device_vector(device, "id")]
-        to_drain = wave[device_vector(device, "ibd")]
-        to_source = wave[device_vector(device, "ibs")]
+        channel = probe(wave, device_vector(device, "id"))
+        to_drain = probe(wave, device_vector(device, "ibd"))
+        to_source = probe(wave, device_vector(device, "ibs"))
         # ngspice gives the channel current unsigned and the junction
         # currents of a pfet in the polarity of an nfet
         polarity = -1 if "pfet" in device[1] else 1
@@ -630,7 +643,10 @@ def device_energy(wave, netlist, loads, start, stop):
 
 
 def balanced(figure, check, tolerance=BALANCE):
-    return abs(figure - check) <= tolerance * abs(check)
+    """Whether an energy figure meets the sum over the devices, which must be a positive energy."""
+    if not (math.isfinite(figure) and math.isfinite(check)) or check <= 0:
+        return False
+    return abs(figure - check) <= tolerance * check
 
 
 def charge(wave, current, start, stop):
@@ -713,13 +729,24 @@ def arc_runs(cell, corner, slews=SLEWS, loads=LOADS, thresholds=THRESHOLDS):
     return runs
 
 
-def check_run(cell, corner, netlist):
-    """The nominal point of the first toggling scenario, with every device probed."""
-    scenario = scenarios(cell)[0]
-    duration = ramp(SLEWS[-1])
-    return Run("balance", scenario_sources(cell, scenario, duration, corner.vdd), NOMINAL_LOAD,
-               PERIODS * PERIOD + TAIL, 0.0, tuple(arc_probes(cell) + check_probes(netlist)),
-               tuple(check_probes(netlist)), label={"scenario": scenario, "ramp": duration})
+def checked(run):
+    """Whether an arc run gives a figure of the Liberty energy table."""
+    scenario = run.label["scenario"]
+    return scenario.null and scenario.sequence[0] != scenario.sequence[1] and run.load == NOMINAL_LOAD
+
+
+def check_runs(netlist, runs):
+    """Those arc runs whose energy goes to Liberty, again with every device probed."""
+    saves = tuple(check_probes(netlist))
+    found = []
+    for run in filter(checked, runs):
+        found.append(replace(run, name=f"balance{len(found)}", probes=run.probes + saves, saves=saves))
+    return found
+
+
+def check_run(cell, corner, netlist, slew=SLEWS[-1]):
+    """The first toggling scenario at the nominal load and one slew, with every device probed."""
+    return check_runs(netlist, arc_runs(cell, corner, (slew,), (NOMINAL_LOAD,)))[0]
 
 
 @dataclass
@@ -791,14 +818,19 @@ def energies(cell, wave, vdd):
 
 
 def balance(cell, corner, netlist, wave, run):
-    """The energy figure against the sum over every device, in the same run."""
+    """The energy figure of a run against the sum over the cell's own devices in the same run.
+
+    The devices are the transistors, the extracted capacitors and the loads;
+    what the input sources give is taken off their sum.
+    """
     figure = energies(cell, wave, corner.vdd)
-    window = (PERIOD, PERIODS * PERIOD)
+    periods = PERIODS - 1
     loads = {pin.lower(): run.load for pin in cell.outputs}
-    devices = device_energy(wave, netlist, loads, *window) / (PERIODS - 1)
+    devices = device_energy(wave, netlist, loads, PERIOD, PERIOD + periods * PERIOD) / periods
     check = devices - figure["inputs"]
+    error = figure["total"] / check - 1 if check else math.inf
     return {"figure": figure["total"], "devices": devices, "inputs": figure["inputs"], "check": check,
-            "error": figure["total"] / check - 1}
+            "error": error}
 
 
 def capacitances(cell, wave, run, vdd):
@@ -1014,10 +1046,13 @@ def measure(name, corner, extracted, folder, slews=SLEWS, loads=LOADS, threshold
     vdd = corner.vdd
     if NOMINAL_LOAD not in loads:
         raise CharError(f"the loads must hold the nominal load, {NOMINAL_LOAD * 1e15:g} fF")
-    runs = arc_runs(cell, corner, slews, loads, thresholds) + race_runs(cell, corner, slews, thresholds) \
-        + leak_runs(cell, corner) + [check_run(cell, corner, netlist)]
+    arcs = arc_runs(cell, corner, slews, loads, thresholds)
+    # Runs that save device currents come last, since a save list holds to the end
+    runs = [run for run in arcs if not checked(run)] + race_runs(cell, corner, slews, thresholds) \
+        + leak_runs(cell, corner) + check_runs(netlist, arcs)
 
-    found = {"traces": {}, "energy": {}, "constant": {}, "charge": {}, "sweeps": {}, "leakage": {}}
+    found = {"traces": {}, "energy": {}, "constant": {}, "charge": {}, "sweeps": {}, "leakage": {},
+             "balance": {}}
     for run, wave in session(cell, corner, netlist, runs, folder):
         if run.name.startswith("arc"):
             record_arc(cell, wave, run, vdd, found)
@@ -1030,7 +1065,9 @@ def measure(name, corner, extracted, folder, slews=SLEWS, loads=LOADS, threshold
             levels = rails(cell, run.label["vector"])
             found["leakage"][condition(levels, run.label["pc"])] = leakage(cell, wave, run, vdd)
         else:
-            found["balance"] = balance(cell, corner, netlist, wave, run)
+            record_arc(cell, wave, run, vdd, found)
+            key = (run.label["slew"], run.label["scenario"].name)
+            found["balance"][key] = balance(cell, corner, netlist, wave, run)
 
     # Delay and transition, read as signoff reads them
     steps = settle_steps(found["traces"], slews, loads, vdd, thresholds)
@@ -1081,10 +1118,7 @@ def liberty_figures(measured):
     cell = cells.cell(measured["cell"])
     corner, slews, loads = measured["corner"], measured["slews"], measured["loads"]
     rows, columns = range(len(slews)), range(len(loads))
-    if not measured["balance"]["check"] or not balanced(measured["balance"]["figure"], measured["balance"]["check"]):
-        raise CharError(f"{cell.name}: the energy figure {measured['balance']['figure'] * PJ:.4g} pJ and the "
-                        f"sum over the devices {measured['balance']['check'] * PJ:.4g} pJ differ by more than "
-                        f"{BALANCE:.0%}")
+    check_balance(measured)
 
     arcs = {}
     for pin in cell.outputs:
@@ -1119,6 +1153,25 @@ def liberty_figures(measured):
             "energy": {"PC": energy}}
 
 
+def check_balance(measured):
+    """Every figure of the energy table, at every slew, against the sum over the devices of its own run."""
+    nominal = measured["loads"].index(NOMINAL_LOAD)
+    for row, slew in enumerate(measured["slews"]):
+        where = f"{measured['cell']} at a PC slew of {slew * NS:.4g} ns"
+        figures = measured["energy"].get((row, nominal))
+        if not figures:
+            raise CharError(f"{where}: no energy figure")
+        for scenario, figure in figures:
+            found = (measured.get("balance") or {}).get((row, scenario))
+            if found is None:
+                raise CharError(f"{where}: the energy of {scenario} has no check against its devices")
+            if found["figure"] != figure["total"]:
+                raise CharError(f"{where}: the energy of {scenario} differs from the figure that was checked")
+            if not balanced(found["figure"], found["check"]):
+                raise CharError(f"{where}: the energy of {scenario}, {found['figure'] * PJ:.4g} pJ, and the sum "
+                                f"over the devices, {found['check'] * PJ:.4g} pJ, differ by more than {BALANCE:.0%}")
+
+
 def details(measured):
     """Side states, energy parts and the energy check, in SI units, for the record."""
     def label(state):
@@ -1148,7 +1201,8 @@ def details(measured):
             "constraints":       constraints,
             "energy_toggling":   energy(measured["energy"]),
             "energy_constant":   energy(measured["constant"]),
-            "energy_check":      measured["balance"],
+            "energy_check":      [{"slew": measured["slews"][row], "scenario": scenario, **found}
+                                  for (row, scenario), found in sorted(measured["balance"].items())],
             "charge_over_swing": measured["charge"],
             "leakage":           measured["leakage"]}
 

@@ -180,7 +180,7 @@ def test_a_failed_measure_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# One small deck: energy, capacitance, delay and hold
+# One small deck: capacitance, delay and hold
 # ----------------------------------------------------------------------
 
 HOLD_SLEW = 0.3e-9
@@ -213,38 +213,6 @@ def nominal(deck):
     cell, corner, netlist = buffer()
     run, wave = deck["check"]
     return cell, corner, netlist, run, wave
-
-
-def test_energy_over_two_periods_halved_meets_the_device_sum(nominal):
-    cell, corner, netlist, run, wave = nominal
-    found = char.balance(cell, corner, netlist, wave, run)
-    assert found["figure"] > 0
-    assert char.balanced(found["figure"], found["check"])
-
-
-def test_energy_comparison_catches_a_wrong_window_or_halving(nominal):
-    cell, corner, netlist, run, wave = nominal
-    check = char.balance(cell, corner, netlist, wave, run)["check"]
-    vdd, start, period = corner.vdd, char.PERIOD, char.PERIOD
-
-    def power(window, share):
-        total = 0.0
-        for voltage, current in (("v(pc)", "i(vpc)"), (vdd, "i(vpwr)"), (vdd, "i(vpb)")):
-            volts = wave[voltage] if isinstance(voltage, str) else [voltage] * len(wave.time)
-            watts = [-v * i for v, i in zip(volts, wave[current])]
-            total += char.integral(wave.time, watts, start, start + window) / share
-        return total
-
-    right = power(2 * period, 2)
-    assert right == pytest.approx(char.energies(cell, wave, vdd)["total"])
-    assert char.balanced(right, check)
-
-    single = power(period, 2)
-    unhalved = power(2 * period, 1)
-    assert single / right == pytest.approx(0.5, abs=0.1)
-    assert unhalved / right == pytest.approx(2.0)
-    assert not char.balanced(single, check)
-    assert not char.balanced(unhalved, check)
 
 
 def test_input_capacitance_near_one_gate_and_its_wiring(nominal):
