@@ -230,7 +230,7 @@ The capacitance of PC is the charge PC delivers over its swing, and the charge o
 7. Characterisation
 ===================
 
-``eladia char --corner C`` characterises every laid-out cell at one corner from build/extracted/CELL.spice, the netlist that ``signoff extract`` writes. It loads the kit's combined models in its own header, with the corner's section, temperature and supply, and never inside a bench. Each cell and corner is one ngspice session on one thread that sweeps all its points with ``alter`` and repeated ``tran``. The sessions share a process pool of one worker per core. The figures go to build/lib/eladia__C.json and the Liberty file to build/lib/eladia__C.lib.
+``eladia char --corner C`` characterises every laid-out cell at one corner from build/extracted/CELL.spice, the netlist that ``signoff extract`` writes. It loads the kit's combined models in its own header, with the corner's section, temperature and supply, and never inside a bench. Each cell and corner is one ngspice session on one thread that sweeps all its points with ``alter`` and repeated ``tran``, followed by up to three short sessions that narrow its constraints. The sessions share a process pool of one worker per core. The figures go to build/lib/eladia__C.json and the Liberty file to build/lib/eladia__C.lib.
 
 The index grids and definitions are listed below.
 
@@ -246,15 +246,19 @@ The index grids and definitions are listed below.
    * - delay and transition
      - slowest of the held input states, at 50% for delay and 20% to 80% for transition, on the rails where the output crosses them and otherwise on its own swing
    * - setup
-     - latest arrival before the PC edge, from null and from the opposite pair, at which the outputs still split by 0.9 of PC and split no more than 5% later, from one batched sweep of 16 offsets
+     - latest arrival of the rail before PC's 50% point, from null and from the opposite pair, at which the outputs still end split by 0.9 of PC and split no more than 5% later than with the pair in place early, found by the search below
    * - hold
-     - time the pair must stay valid after the PC edge before it returns to null, from the same kind of sweep
+     - time after PC's 50% point at which the high rail of the pair may return to null, by the same test and search
    * - capacitance
      - charge over swing at the lightest load
    * - leakage
      - DC power of every source with PC high and low in each input state
    * - energy per cycle
      - PC and VPWR energy over two steady periods with the data toggling, halved, at 2 fF, checked in the same run against the sum of the conduction loss and the change of stored energy within 5%
+
+Each setup and hold is found in two steps. The main session sweeps 8 offsets of the rail's edge, each counted from the middle of PC's ramp to the middle of the rail's edge, which lasts as long as PC's ramp. The last offset that passes and the first that fails bracket the boundary. Up to three more sessions, each one batch for every constraint of the cell, cut each bracket into equal parts until it is no wider than 10 ps. The boundary is interpolated on the push-out of the split within the last bracket, or taken at its passing end where the failing run ends wrong. A bracket still wider after the third session stops the characterisation. The races run with the tolerances of the delay runs, because on the 25 ns ramp an error of 1 ps in the split moves the boundary by about 5 ps.
+
+tests/test_hold.py replays the hold in a deck of plain sources with a 20 ps step, for el_ecrl_buf_1 at 0.3 ns and 15 ns on both rails and for A of el_ecrl_nand2_1 at 15 ns. The cell must meet the hold 2% past the figure, or 20 ps past it if that is more. It must miss the hold 10% short of the figure, or 50 ps short if that is more, and also when the hold is timed from the start of PC's ramp. On the slowest ramp the simulation is coarser than the search. There a separate run of the second deck at three offsets about the figure put the hold of A of el_ecrl_buf_1 at tt 17 ps later than the 2.306 ns that ``make library`` gave on the landing that added the search.
 
 The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are listed below. They come from the build/lib files of the ``make library`` run of the landing that added characterisation.
 

@@ -50,7 +50,7 @@ THRESHOLDS = {
 SPLIT    = 0.8      # of PC: the outputs have split
 SWING    = 0.9      # of PC: the outputs still hold at the end of hold
 PUSH_OUT = 0.05     # of the split time: a constraint's allowed push-out
-OFFSETS  = 16       # offsets in each constraint sweep
+OFFSETS  = 8        # offsets in each constraint sweep
 STEP     = 2e-9     # least time that signoff lets a cell settle after an edge
 QUICK    = 0.1e-9   # input edges that only lead up to a measurement
 BALANCE  = 0.05     # energy figure against the sum over the devices
@@ -59,7 +59,6 @@ SEED     = 1
 TIMEOUT  = 1800     # s, for one ngspice session
 OPTIONS  = "klu method=gear chgtol=1e-16"
 FINE     = "reltol=1e-3 trtol=0.15 gmin=1e-12"    # as signoff simulates delays again
-COARSE   = "reltol=1e-3 trtol=1 gmin=1e-12"       # constraint sweeps
 # At the usual gmin its own currents outweigh the leakage of these devices
 LEAKY    = "reltol=1e-3 trtol=1 gmin=1e-15"
 MAX_STEP = 1e-9
@@ -839,7 +838,9 @@ class Race:
         return f"{self.kind} {self.rail} at {vector_text(self.vector)}"
 
 
-KINDS = ("null", "flip", "hold")
+KINDS      = ("null", "flip", "hold")
+RESOLUTION = 10e-12     # s, widest bracket left about a boundary
+ROUNDS     = 3          # refining sessions after the batched sweep
 
 
 def races(cell):
@@ -868,14 +869,16 @@ def partner(rail):
     return rail[:-2] if rail.endswith("_N") else rail + "_N"
 
 
-def race_sources(cell, race, duration, vdd, offset):
+def race_sources(cell, race, duration, vdd, offset, thresholds=THRESHOLDS):
     """Sources of one race at one offset; an offset of None gives the reference, with the rail in place early.
 
-    A flip moves both rails of the pair at once between valid pairs, as signoff
-    does. A setup from null raises the rail alone, and a hold drops it to null;
-    both follow a previous period in the four-phase order.
+    Offsets count from PC's input threshold to the middle of the rail's edge,
+    which takes as long as PC's. A flip moves both rails of the pair at once
+    between valid pairs, as signoff does. A setup from null raises the rail
+    alone, and a hold drops it to null; both follow a previous period in the
+    four-phase order.
     """
-    pc_time = crossing_time(PERIOD + QUARTER, duration, "rise")
+    pc_time = crossing_time(PERIOD + QUARTER, duration, "rise", thresholds)
     wanted, before = rails(cell, race.vector), rails(cell, race.previous)
     pair = (race.rail, partner(race.rail))
     sources = {"vpc": clock(duration, vdd, 2)}
@@ -899,9 +902,11 @@ def race_sources(cell, race, duration, vdd, offset):
     return sources
 
 
-def race_run(cell, corner, race, duration, offset, name, row=0):
-    return Run(name, race_sources(cell, race, duration, corner.vdd, offset), NOMINAL_LOAD,
-               PERIOD + 3 * QUARTER, PERIOD, tuple(f"v({pin.lower()})" for pin in cell.outputs), options=COARSE,
+def race_run(cell, corner, race, duration, offset, name, row=0, thresholds=THRESHOLDS):
+    # Races run as finely as the delays. On the slowest ramp a 1 ps error in
+    # the split moves the boundary by about 5 ps.
+    return Run(name, race_sources(cell, race, duration, corner.vdd, offset, thresholds), NOMINAL_LOAD,
+               PERIOD + 3 * QUARTER, PERIOD, tuple(f"v({pin.lower()})" for pin in cell.outputs),
                label={"slew": row, "race": race, "offset": offset, "ramp": duration})
 
 
@@ -912,17 +917,8 @@ def race_runs(cell, corner, slews=SLEWS, thresholds=THRESHOLDS, kinds=KINDS):
             continue
         duration = ramp(slew, "rise", thresholds)
         for offset in [None] + offsets(race.kind, duration):
-            runs.append(race_run(cell, corner, race, duration, offset, f"race{len(runs)}", row))
+            runs.append(race_run(cell, corner, race, duration, offset, f"race{len(runs)}", row, thresholds))
     return runs
-
-
-def sweep_boundary(results, duration, thresholds=THRESHOLDS):
-    """A constraint from its sweep, [(offset, right, split)] with the reference first."""
-    pc_time = crossing_time(PERIOD + QUARTER, duration, "rise", thresholds)
-    (_, right, split), *swept = results
-    if not right:
-        raise CharError("the reference run ends wrong")
-    return boundary(swept, (pc_time, split))
 
 
 def outcome(cell, wave, race, duration, vdd):
@@ -935,28 +931,177 @@ def outcome(cell, wave, race, duration, vdd):
     return right, split
 
 
-def boundary(results, reference):
-    """The offset at which the split is pushed out by PUSH_OUT, from (offset, right, split) with the most slack first."""
+@dataclass
+class Sweep:
+    """The runs of one race at one slew as (offset, right, split), the reference first and then from the most slack."""
+    race:     Race
+    row:      int
+    duration: float
+    results:  list
+
+    @property
+    def name(self):
+        return f"{self.race.name} on a {self.duration * 1e9:.4g} ns PC ramp"
+
+    def add(self, found):
+        """Merge more runs into the sweep, keeping its order."""
+        reference, *swept = self.results
+        self.results = [reference] + sorted(swept + list(found), key=lambda result: -result[0])
+
+
+def record_race(cell, wave, run, vdd, sweeps):
+    """Keep the outcome of one race run in its sweep."""
+    race, row, offset = run.label["race"], run.label["slew"], run.label["offset"]
+    sweep = sweeps.setdefault((race.name, row), Sweep(race, row, run.label["ramp"], []))
+    result = (offset, *outcome(cell, wave, race, run.label["ramp"], vdd))
+    if offset is None:
+        sweep.results.insert(0, result)
+    else:
+        sweep.add([result])
+
+
+def reference(results, duration, thresholds=THRESHOLDS):
+    """(PC's threshold, split time) of a sweep's reference run, which comes first."""
+    if not results or results[0][0] is not None:
+        raise CharError("the sweep has no reference run")
+    _, right, split = results[0]
+    if not right:
+        raise CharError("the reference run ends wrong")
+    return crossing_time(PERIOD + QUARTER, duration, "rise", thresholds), split
+
+
+def sweep_boundary(results, duration, thresholds=THRESHOLDS):
+    """A constraint from its sweep, [(offset, right, split)] with the reference first."""
+    return boundary(results[1:], reference(results, duration, thresholds))
+
+
+def readable(result):
+    """Whether a sweep result is (offset, right, split) with a finite offset and a finite split or None."""
+    if not isinstance(result, tuple) or len(result) != 3:
+        return False
+    offset, right, time = result
+
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    return number(offset) and isinstance(right, bool) and (time is None or number(time))
+
+
+def bracket(results, reference):
+    """The last offset that passes and the first that fails, from (offset, right, split) with the most slack first.
+
+    Each comes as (offset, push-out of the split), the push-out infinite where
+    the outputs end wrong. The push-out allowed comes third.
+    """
     pc_time, split = reference
     if split is None:
         raise CharError("the outputs never split in the reference run")
+    if not split > pc_time:
+        raise CharError(f"the reference splits at {split * 1e9:.4g} ns, before PC's threshold")
     allowed = PUSH_OUT * (split - pc_time)
-
-    def push(right, time):
-        return time - split if right and time is not None else math.inf
+    for index, result in enumerate(results):
+        if not readable(result):
+            raise CharError(f"cannot read the sweep result {result!r}")
+        if index and result[0] >= results[index - 1][0]:
+            raise CharError(f"offset {result[0] * 1e9:.4g} ns does not follow one with more slack")
 
     previous = None
     for offset, right, time in results:
-        late = push(right, time)
+        late = time - split if right and time is not None else math.inf
         if late > allowed:
             if previous is None:
                 raise CharError(f"the cell fails even at the earliest offset, {offset * 1e9:.4g} ns")
-            if math.isinf(late):
-                return previous[0]
-            share = (allowed - previous[1]) / (late - previous[1])
-            return previous[0] + share * (offset - previous[0])
+            return previous, (offset, late), allowed
         previous = (offset, late)
-    raise CharError(f"the cell works at every offset down to {results[-1][0] * 1e9:.4g} ns")
+    if previous is None:
+        raise CharError("the sweep holds no offset")
+    raise CharError(f"the cell works at every offset down to {previous[0] * 1e9:.4g} ns")
+
+
+def boundary(results, reference):
+    """The offset at which the split is pushed out by PUSH_OUT, between the two offsets that bracket it.
+
+    Where the failing offset ends wrong there is nothing to interpolate, and
+    the passing one is the boundary.
+    """
+    (passing, before), (failing, after), allowed = bracket(results, reference)
+    if math.isinf(after):
+        return passing
+    return passing + (allowed - before) / (after - before) * (failing - passing)
+
+
+def finer(passing, failing, rounds, resolution=RESOLUTION):
+    """Offsets that cut a bracket in equal parts, few enough that the rounds left bring it within the resolution."""
+    width = passing - failing
+    if width <= resolution * (1 + 1e-9):
+        return []
+    if rounds < 1:
+        raise CharError(f"the boundary is bracketed only to {width * 1e12:.4g} ps, "
+                        f"short of {resolution * 1e12:.4g} ps")
+    parts = max(2, math.ceil((width / resolution) ** (1 / rounds) - 1e-9))
+    return [passing - width * index / parts for index in range(1, parts)]
+
+
+def refine(sweeps, simulate, thresholds=THRESHOLDS, resolution=RESOLUTION, rounds=ROUNDS):
+    """Narrow the bracket of every sweep to the resolution, one batch of new offsets for all sweeps each round.
+
+    simulate takes {key: [offset]} and gives {key: [(offset, right, split)]}.
+    """
+    for left in range(rounds, -1, -1):
+        wanted = {}
+        for key, sweep in sweeps.items():
+            try:
+                (passing, _), (failing, _), _ = bracket(sweep.results[1:],
+                                                        reference(sweep.results, sweep.duration, thresholds))
+                points = finer(passing, failing, left, resolution)
+            except CharError as error:
+                raise CharError(f"{sweep.name}: {error}") from None
+            if points:
+                wanted[key] = points
+        if not wanted:
+            return sweeps
+
+        found = simulate(wanted)
+        for key, points in wanted.items():
+            got = found.get(key, [])
+            if sorted(offset for offset, _, _ in got) != sorted(points):
+                raise CharError(f"{sweeps[key].name}: the refining runs came back incomplete")
+            sweeps[key].add(got)
+
+
+def refined(cell, corner, netlist, folder, sweeps, thresholds=THRESHOLDS):
+    """refine() in ngspice, each round one session in a folder of its own."""
+    rounds = itertools.count(1)
+
+    def simulate(wanted):
+        keys, runs = {}, []
+        for key, points in wanted.items():
+            sweep = sweeps[key]
+            for offset in points:
+                run = race_run(cell, corner, sweep.race, sweep.duration, offset, f"race{len(runs)}", sweep.row,
+                               thresholds)
+                keys[run.name] = key
+                runs.append(run)
+        found = {}
+        for run, wave in session(cell, corner, netlist, runs, Path(folder) / f"refine{next(rounds)}"):
+            result = (run.label["offset"], *outcome(cell, wave, run.label["race"], run.label["ramp"], corner.vdd))
+            found.setdefault(keys[run.name], []).append(result)
+        return found
+
+    return refine(sweeps, simulate, thresholds)
+
+
+def constraint_figures(cell, corner, netlist, folder, sweeps, thresholds=THRESHOLDS):
+    """{(kind, rail, row): [(side state, value)]} from the batched sweeps, each refined about its boundary."""
+    found = {}
+    for sweep in refined(cell, corner, netlist, folder, sweeps, thresholds).values():
+        try:
+            value = sweep_boundary(sweep.results, sweep.duration, thresholds)
+        except CharError as error:
+            raise CharError(f"{cell.name}: {sweep.name}: {error}") from None
+        key = (sweep.race.kind, sweep.race.rail, sweep.row)
+        found.setdefault(key, []).append((vector_text(sweep.race.vector), value))
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -1022,10 +1167,7 @@ def measure(name, corner, extracted, folder, slews=SLEWS, loads=LOADS, threshold
         if run.name.startswith("arc"):
             record_arc(cell, wave, run, vdd, found)
         elif run.name.startswith("race"):
-            race = run.label["race"]
-            right, split = outcome(cell, wave, race, run.label["ramp"], vdd)
-            found["sweeps"].setdefault((race.name, run.label["slew"]), (race, []))[1].append(
-                (run.label["offset"], right, split))
+            record_race(cell, wave, run, vdd, found["sweeps"])
         elif run.name.startswith("leak"):
             levels = rails(cell, run.label["vector"])
             found["leakage"][condition(levels, run.label["pc"])] = leakage(cell, wave, run, vdd)
@@ -1037,14 +1179,8 @@ def measure(name, corner, extracted, folder, slews=SLEWS, loads=LOADS, threshold
     edges = {key: [(state, trace.edge(steps[key[3]], vdd, thresholds)) for state, trace in states]
              for key, states in found["traces"].items()}
 
-    # Constraints
-    constraints = {}
-    for (_, row), (race, results) in found["sweeps"].items():
-        try:
-            value = sweep_boundary(results, ramp(slews[row], "rise", thresholds), thresholds)
-        except CharError as error:
-            raise CharError(f"{cell.name}: {race.name} at slew {slews[row] * 1e9:.4g} ns: {error}") from None
-        constraints.setdefault((race.kind, race.rail, row), []).append((vector_text(race.vector), value))
+    # Constraints, refined about each boundary
+    constraints = constraint_figures(cell, corner, netlist, folder, found["sweeps"], thresholds)
 
     return {"cell": cell.name, "corner": corner, "slews": list(slews), "loads": list(loads),
             "thresholds": dict(thresholds), "area": area(cell), "edges": edges, "steps": steps,

@@ -93,50 +93,9 @@ def test_slowest_state_is_taken_among_held_inputs(order):
     assert char.slowest(states)[0]["name"] == "null"
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_hardest_constraint_wins(order):
-    found = [("A=1 B=0", -0.4e-9), ("A=1 B=1", 0.1e-9)][::order]
-    assert char.largest(found) == ("A=1 B=1", 0.1e-9)
-
-
 def test_no_state_is_no_figure():
     with pytest.raises(char.CharError):
         char.slowest([])
-    with pytest.raises(char.CharError):
-        char.largest([])
-
-
-def test_only_deciding_side_states_are_raced():
-    nand = cells.cell("el_ecrl_nand2_1")
-    assert char.deciding(nand, "A", {"B": 1})
-    assert not char.deciding(nand, "A", {"B": 0})
-    races = char.races(nand)
-    assert {(race.rail, race.vector["B"]) for race in races if race.rail in ("A", "A_N")} == {("A", 1), ("A_N", 1)}
-
-
-# ----------------------------------------------------------------------
-# Constraint boundary
-# ----------------------------------------------------------------------
-
-REFERENCE = (10e-9, 11e-9)      # PC threshold, split time of the reference
-
-
-def test_boundary_lies_where_the_push_out_reaches_its_limit():
-    allowed = char.PUSH_OUT * 1e-9
-    results = [(1e-9, True, 11e-9), (0.5e-9, True, 11e-9 + allowed / 2), (0.0, True, 11e-9 + 1.5 * allowed)]
-    assert char.boundary(results, REFERENCE) == pytest.approx(0.25e-9)
-
-
-def test_boundary_stops_at_the_last_offset_that_ends_right():
-    results = [(1e-9, True, 11e-9), (0.5e-9, True, 11e-9), (0.0, False, 11e-9)]
-    assert char.boundary(results, REFERENCE) == 0.5e-9
-
-
-def test_a_boundary_outside_the_sweep_fails():
-    with pytest.raises(char.CharError, match="every offset"):
-        char.boundary([(1e-9, True, 11e-9), (0.0, True, 11e-9)], REFERENCE)
-    with pytest.raises(char.CharError, match="earliest offset"):
-        char.boundary([(1e-9, False, None), (0.0, False, None)], REFERENCE)
 
 
 # ----------------------------------------------------------------------
@@ -180,32 +139,21 @@ def test_a_failed_measure_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# One small deck: energy, capacitance, delay and hold
+# One small deck: energy, capacitance and delay
 # ----------------------------------------------------------------------
-
-HOLD_SLEW = 0.3e-9
-
 
 def buffer():
     cell = cells.cell("el_ecrl_buf_1")
     return cell, char.corner("tt_025C_1v80"), char.read_netlist(EXTRACTED / f"{cell.name}.spice", cell)
 
 
-def outcomes(cell, corner, waves):
-    return [(run.label["offset"], *char.outcome(cell, wave, run.label["race"], run.label["ramp"], corner.vdd))
-            for run, wave in waves]
-
-
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    """el_ecrl_buf_1 at tt: the hold sweep of A at the fastest slew, then a toggling run
-    at the slowest slew with every device probed."""
+    """el_ecrl_buf_1 at tt: a toggling run at the slowest slew with every device probed."""
     cell, corner, netlist = buffer()
-    sweep = [run for run in char.race_runs(cell, corner, slews=(HOLD_SLEW,), kinds=("hold",))
-             if run.label["race"].rail == "A"]
     check = char.check_run(cell, corner, netlist)
-    waves = list(char.session(cell, corner, netlist, sweep + [check], tmp_path_factory.mktemp("nominal")))
-    return {"hold": outcomes(cell, corner, waves[:-1]), "race": sweep[0].label["race"], "check": waves[-1]}
+    waves = list(char.session(cell, corner, netlist, [check], tmp_path_factory.mktemp("nominal")))
+    return {"check": waves[-1]}
 
 
 @pytest.fixture(scope="module")
@@ -283,23 +231,3 @@ def test_delay_at_the_slowest_slew_against_a_hand_estimate(nominal):
     with pytest.raises(char.CharError):
         char.output_edge(wave, "v(y)", False, start, duration, start + 2 * char.QUARTER, start + duration, vdd)
 
-
-def test_hold_is_met_just_past_it_and_missed_well_short_of_it(deck, tmp_path):
-    """signoff leaves the hold to the project, so it is simulated again here
-    by its own definition: the pair returns to null that long after PC."""
-    cell, corner, netlist = buffer()
-    race, results = deck["race"], deck["hold"]
-    duration = char.ramp(HOLD_SLEW)
-    hold = char.sweep_boundary(results, duration)
-    assert 0 < hold < duration + 1e-9
-
-    safe = hold + max(0.05 * hold, 20e-12)
-    short = hold - max(0.3 * hold, 0.1e-9)
-    runs = [char.race_run(cell, corner, race, duration, offset, name)
-            for offset, name in ((None, "reference"), (safe, "safe"), (short, "short"))]
-    (_, _, reference), (_, right, safe_split), (_, short_right, short_split) = \
-        outcomes(cell, corner, char.session(cell, corner, netlist, runs, tmp_path))
-
-    allowed = char.PUSH_OUT * (reference - char.crossing_time(char.PERIOD + char.QUARTER, duration, "rise"))
-    assert right and safe_split - reference <= allowed
-    assert not short_right or short_split is None or short_split - reference > allowed
