@@ -50,7 +50,7 @@ The twelve findings of the plan's review are listed below.
      - One ngspice process per characterisation point overran the budget.
      - high
      - One ngspice session per cell and corner sweeps all points.
-     - eladia char runs one session per cell and corner. .ci/run prints the stage's minutes, recorded in doc/models.rst, section 8.
+     - eladia char runs one session per cell and corner for the grid and the constraint sweeps, and at most three more for the refinement of the constraint boundaries. All cells of all corners share one process pool. .ci/run prints the stage's minutes, recorded in doc/models.rst, section 8.
    * - R7
      - The sign-off stage did not fit 60 minutes on two cores.
      - high
@@ -100,3 +100,93 @@ The second review of the plan raised the cases below. Each stands in signoff/pen
    * - S2
      - An energy window of one PC period holds only one edge of the hd cell, so the comparison is off by up to a factor of two.
      - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_energy.py fails for a single-period window or a missing halving. The hd cell's side of the comparison is step 4 and stands in signoff/pending.
+
+4. Findings of the review of the first landing
+==============================================
+
+A review of the first landing, run as a new user would run it, found the seven faults below. Each row names the fix taken and the test that now fails on the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Eleven el_ecrl_buf_1 and thirteen el_ecrl_nand2_1 among hd cells stopped in detailed routing with DRT-0087 for every copy and DRT-0085. Neighbouring li1 pins stood 0.34 um apart with one usable met1 height each, the Y_N wire was an obstruction, and some li1 was in neither a PIN nor an OBS.
+     - high
+     - The p row runs opposite to the n row, every input and output column reaches the 0.85 um and 1.19 um tracks, Y_N crosses on the 1.87 um track, and PC is a thin wire with one landing pad. The LEF puts every piece of a net's li1 and met1 in its pin and lists every mcon as an obstruction.
+     - tests/test_route.py checks the tracks each pin reaches in the committed LEF and routes both cells in all four orientations beside hd cells and a tap cell with OpenROAD. It fails on the LEFs of the first landing with DRT-0087 and DRT-0085.
+   * - L2
+     - Energies were compared with pytest.approx and its absolute tolerance of 1 pJ, so 14.9 fJ equalled 29.8 fJ and 0.
+     - medium
+     - Every energy comparison takes a relative tolerance only.
+     - tests/test_energy.py.
+   * - L3
+     - With the cycle energy taken over one period every test passed, because the device sum of the same window agreed with it.
+     - high
+     - Known circuits in the product's own bench and integrator. A capacitor charged from a static source in one period and emptied in the next must give CV^2/2 per cycle, and 10 fF charged and recovered through 10 kOhm by the PC ramps must give 2(RC/T_r)CV^2.
+     - tests/test_energy.py fails for a one-period window, an unhalved two-period integral and an integrator that keeps only the power drawn from PC.
+   * - L4
+     - With liberty_figures, measure, leakage and settle_steps made to raise on entry the whole suite passed. The energy balance ran at one slew of one scenario.
+     - high
+     - The energy balance runs on every toggling run of the energy table at every slew, and liberty_figures fails on a missing or unbalanced check. The Liberty figures of el_ecrl_buf_1 at tt_025C_1v80 are measured again and compared with the committed file.
+     - tests/test_figures.py compares delay, transition, capacitance and leakage with lib/eladia__tt_025C_1v80.lib, leakage with an operating point of its own and settle_steps with its definition. tests/test_energy.py compares the Liberty energy at 15 ns and 2 fF with a second simulation and holds a hand figure of the non-adiabatic loss below it.
+   * - L5
+     - Timing the hold from the start of the PC ramp instead of its 50% point moved the el_ecrl_buf_1 hold at 0.3 ns from 0.319 ns to 0.580 ns with every hold test passing. At the slower slews the hold was the last passing point of the sweep grid, up to 45% pessimistic.
+     - high
+     - Each setup and hold boundary is refined by a second batched sweep between the bracketing offsets to a stated resolution, at every slew, both rails and both cells.
+     - tests/test_hold.py checks the refinement against known boundaries, times the rail edges from the middle of the PC ramp, and simulates the characterised hold again in a deck it writes itself at 0.3 ns and 15 ns, just past and well short of the figure.
+   * - L6
+     - The 5% balance limit passed at 45%. The side-edge error of the template reader, the differing-values error of the rule reader and the strict expected failure of lclayout could each be switched off or met by any error.
+     - medium
+     - Cases just inside and just past each limit. The lclayout expected failure counts only when lclayout's log ends with "Failed to create layout".
+     - tests/test_energy.py for the balance, tests/test_template.py, tests/test_rules.py and tests/test_lclayout.py for the readers.
+   * - L7
+     - doc/models.rst gave a residual near 0.75 V, measured with a 1 ns ramp.
+     - low
+     - The residual and the dip of the low output below VGND are measured with the nominal 25 ns ramp on the extracted cells.
+     - tests/test_energy.py holds both figures to the bounds stated in doc/models.rst, section 1.
+
+5. Second round of the plan review
+==================================
+
+The second round of the plan review raised the five rows below. A row whose part is not built yet names the step of the order of work that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Liberty internal power and the datasheet energy had one definition for two benches.
+     - high
+     - Internal power is the cell on its own bench with ideal sources, indexed by PC slew. The chain figure goes to the datasheet only.
+     - doc/models.rst, section 7. tests/test_energy.py compares the Liberty energy at one point with a second simulation of the cell on its own bench. The chain figure and its checks are step 4 and stand in signoff/pending as plan:energy.
+   * - T2
+     - No check saw whether charge returned to PC counts back.
+     - medium
+     - A recovery case of 10 fF through 10 kOhm ramped up and down in 25 ns. The cell under test has its own PC, VPWR and VPB sources, and the balance is over its own devices.
+     - tests/test_energy.py for the recovery case and the balance at every slew. The chain bench is step 4.
+   * - T3
+     - The plan asked for a test that fails on the correct two-period window.
+     - medium
+     - A one-period window, an unhalved two-period integral and a positive-only integrator must each fail.
+     - tests/test_energy.py.
+   * - T4
+     - el_cmos2ad_1 written as an ff can fail signoff logic and mislead the block, because a static input may rise while PC is high.
+     - high
+     - The cell is modelled as a latch enabled while PC is high, or driven by vectors in which A moves only while PC is low. The block's static inputs change only while pc0 is low.
+     - Step 3 builds the cell and step 5 the block. signoff/pending holds plan:case:cmos2ad_hold and the cell's rows.
+   * - T5
+     - el_ad2cmos_1 was never driven through a null pair at transistor level.
+     - medium
+     - legal = "!(A & A_N)" with no precharge, and a correct row that reads Y at the end of each null interval with the input rails at the levels seen in a chain.
+     - Step 3 builds the cell and step 4 the eval bench. signoff/pending holds the cell's rows and eladia:spec:*.

@@ -42,14 +42,14 @@ The levels on the extracted cells are listed below. Each range covers every inpu
      - el_ecrl_buf_1
      - el_ecrl_nand2_1
    * - residual of the output that fell, as PC reaches 0 V
-     - 0.555 V to 0.562 V
-     - 0.557 V to 0.577 V
+     - 0.558 V to 0.574 V
+     - 0.547 V to 0.571 V
    * - the same output a quarter period later, where the next PC rise starts
-     - 0.476 V to 0.487 V
-     - 0.482 V to 0.499 V
+     - 0.478 V to 0.505 V
+     - 0.469 V to 0.499 V
    * - lowest level of the low output during the PC fall
-     - -0.316 V to -0.303 V
-     - -0.311 V to -0.289 V
+     - -0.315 V to -0.283 V
+     - -0.328 V to -0.293 V
 
 test_residual_and_dip_of_the_extracted_cells in tests/test_energy.py measured these levels, printed them in the run ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k residual`` and holds them to the bounds it states. The residual stays below 0.6 vdd, so Y and Y_N read 0 up to 0.6 vdd and 1 from 0.9 vdd, and no output is three-state.
 
@@ -250,7 +250,7 @@ The capacitance of PC is the charge PC delivers over its swing, and the charge o
 7. Characterisation
 ===================
 
-``eladia char --corner C`` characterises every laid-out cell at one corner from build/extracted/CELL.spice, the netlist that ``signoff extract`` writes. It loads the kit's combined models in its own header, with the corner's section, temperature and supply, and never inside a bench. Each cell and corner is one ngspice session on one thread that sweeps all its points with ``alter`` and repeated ``tran``, followed by up to three short sessions that narrow its constraints. The sessions share a process pool of one worker per core. The figures go to build/lib/eladia__C.json and the Liberty file to build/lib/eladia__C.lib.
+``eladia char --corner C[,C]`` characterises every laid-out cell at each named corner from build/extracted/CELL.spice, the netlist that ``signoff extract`` writes. It loads the kit's combined models in its own header, with the corner's section, temperature and supply, and never inside a bench. Each cell and corner is one ngspice session on one thread that sweeps all its points with ``alter`` and repeated ``tran``, followed by up to three short sessions that narrow its constraints. The sessions of every cell at every named corner share one process pool of one worker per core. The figures go to build/lib/eladia__C.json and the Liberty file to build/lib/eladia__C.lib.
 
 The index grids and definitions are listed below.
 
@@ -280,9 +280,9 @@ The index grids and definitions are listed below.
 
 Each setup and hold is found in two steps. The main session sweeps 8 offsets of the rail's edge, each counted from the middle of PC's ramp to the middle of the rail's edge, which lasts as long as PC's ramp. The last offset that passes and the first that fails bracket the boundary. Up to three more sessions, each one batch for every constraint of the cell, cut each bracket into equal parts until it is no wider than 10 ps. The boundary is interpolated on the push-out of the split within the last bracket, or taken at its passing end where the failing run ends wrong. A bracket still wider after the third session stops the characterisation. The races run with the tolerances of the delay runs, because on the 25 ns ramp an error of 1 ps in the split moves the boundary by about 5 ps.
 
-tests/test_hold.py replays the hold in a deck of plain sources with a 20 ps step, for el_ecrl_buf_1 at 0.3 ns and 15 ns on both rails and for A of el_ecrl_nand2_1 at 15 ns. The cell must meet the hold 2% past the figure, or 20 ps past it if that is more. It must miss the hold 10% short of the figure, or 50 ps short if that is more, and also when the hold is timed from the start of PC's ramp. On the slowest ramp the simulation is coarser than the search. There a separate run of the second deck at three offsets about the figure put the hold of A of el_ecrl_buf_1 at tt 17 ps later than the 2.306 ns that ``make library`` gave on the landing that added the search.
+tests/test_hold.py replays the hold in a deck of plain sources with a 20 ps step, for el_ecrl_buf_1 at 0.3 ns and 15 ns on both rails and for A of el_ecrl_nand2_1 at 15 ns. The cell must meet the hold 2% past the figure, or 20 ps past it if that is more. It must miss the hold 10% short of the figure, or 50 ps short if that is more, and also when the hold is timed from the start of PC's ramp. On the slowest ramp the simulation is coarser than the search. On the layouts of the first landing, a separate run of the second deck at three offsets about the figure put the hold of A of el_ecrl_buf_1 at tt 17 ps later than the 2.306 ns that the search gave, an error of 0.7%.
 
-The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are listed below. They come from the build/lib files of the ``make library`` run of the landing that added characterisation.
+The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are listed below. They come from the build/lib files of the ``make library`` run on the layouts drawn for pin access.
 
 .. list-table::
    :header-rows: 1
@@ -293,55 +293,55 @@ The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are liste
      - el_ecrl_buf_1 ss
      - el_ecrl_nand2_1 ss
    * - Y cell_rise (ns)
-     - 1.042
-     - 1.126
+     - 1.043
+     - 1.134
      - 1.421
-     - 1.516
+     - 1.524
    * - Y rise_transition (ns)
-     - 0.814
-     - 0.748
-     - 0.642
-     - 0.607
+     - 0.802
+     - 0.742
+     - 0.626
+     - 0.604
    * - Y cell_fall (ns)
-     - 1.724
-     - 2.234
-     - 5.274
-     - 7.402
+     - 1.746
+     - 2.384
+     - 5.307
+     - 8.000
    * - Y fall_transition (ns)
      - 2.098
      - 2.154
-     - 3.183
-     - 3.210
+     - 3.221
+     - 3.240
    * - A capacitance (fF)
-     - 0.763
-     - 0.690
-     - 0.740
-     - 0.667
+     - 0.825
+     - 0.744
+     - 0.801
+     - 0.721
    * - PC capacitance (fF)
-     - 2.095
-     - 2.388
-     - 2.088
-     - 2.377
+     - 2.040
+     - 2.287
+     - 2.033
+     - 2.260
    * - energy per cycle, data toggling (fJ)
-     - 11.77
-     - 12.61
-     - 9.19
-     - 9.93
+     - 11.42
+     - 11.97
+     - 8.98
+     - 9.64
 
 tests/test_figures.py characterises el_ecrl_buf_1 again at tt_025C_1v80 on every slew and the two lightest loads, which keeps the settling time and the charges on the same runs as the full grid. Its delay, transition, capacitance and leakage figures must meet lib/eladia__tt_025C_1v80.lib within 0.01%. The test also compares the leakage of one PC-high state, within 1%, with an operating point from a deck of its own, and the settling time with four delays and five transitions of the slowest arc at the first slew.
 
-The delay tables take only held input states, which are what signoff drives. With the four-phase return to null the rise is up to 8.8% slower at tt and 7.4% slower at ss than the table at 2 fF. Those runs are kept in build/char/C/details.json and not in the Liberty file.
+The delay tables take only held input states, which are what signoff drives. In the same run, with the four-phase return to null, the rise is up to 12.3% slower at tt and 17.6% slower at ss than the table at 2 fF. Those runs are kept in build/char/C/details.json and not in the Liberty file.
 
 ``eladia char`` writes no Liberty file when a slew lacks its energy check or fails it. In the ``make library`` run of the change that added the check at every slew, the figure and the device sum differed by -0.53% to +0.14% over every slew, toggling sequence, cell and corner. build/char/C/details.json keeps each check under energy_check.
 
-tests/test_energy.py compares the energy at one point with a second simulation. At el_ecrl_buf_1, tt_025C_1v80, a 15 ns PC slew and 2 fF, the Liberty file gives 14.92 fJ per cycle. A deck with ideal sources that the test writes itself, integrated by ngspice's own measure, gives 15.09 fJ, and the test holds the two within 3%. The hand figure of the residual and of the turn-on step, from the extracted capacitance of each output plus its load and from the levels of the same deck, is 2.94 fJ. The rest lies outside the formula. It includes the current of the pull-up whose gate is the low output below VGND, which opens before the rising output turns on and conducts into the output that its tree holds at VGND. The hand figure is therefore held only as a lower bound.
+tests/test_energy.py compares the energy at one point with a second simulation. At el_ecrl_buf_1, tt_025C_1v80, a 15 ns PC slew and 2 fF, the Liberty file gives 14.25 fJ per cycle. A deck with ideal sources that the test writes itself, integrated by ngspice's own measure, gives 14.41 fJ, and the test holds the two within 3%. The hand figure of the residual and of the turn-on step, from the extracted capacitance of each output plus its load and from the levels of the same deck, is 2.84 fJ. These figures were printed by ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k second_simulation`` on the layouts drawn for pin access. The rest lies outside the formula. It includes the current of the pull-up whose gate is the low output below VGND, which opens before the rising output turns on and conducts into the output that its tree holds at VGND. The hand figure is therefore held only as a lower bound.
 
 The same file runs two known capacitors on the cell's bench through the energy code. 10 fF charged from VPWR in one period and emptied in the next gives 16.02 fJ per cycle against CV^2/2 of 16.2 fJ, and the test holds it within 3%. 10 fF charged and recovered through 10 kOhm by the 25 ns PC ramps gives 0.248 fJ against 2(RC/T)CV^2 of 0.26 fJ for a ramp time T, and the test holds it within 5%. The energy drawn from PC alone would be about 16 fJ. ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py`` prints the figures of this paragraph.
 
 8. Stage time
 =============
 
-The characterisation stage of two corners is timed by .ci/run. The time below was measured by ``make library`` on the 8-core machine of the landing that added characterisation, with the two corners run one after the other.
+The characterisation stage of two corners is timed by .ci/run. The time below was measured by ``make library`` on the 8-core machine, with the layouts drawn for pin access, the constraint search and the energy balance at every slew. All four cell and corner jobs ran side by side in one pool.
 
 .. list-table::
    :header-rows: 1
@@ -352,5 +352,7 @@ The characterisation stage of two corners is timed by .ci/run. The time below wa
      - Budget, 2 cores (min)
    * - Characterise two corners
      - 4
-     - 1.7
+     - 2.4
      - 12
+
+The time on two cores is not measured yet and stands in signoff/pending as plan:budget:two_cores.

@@ -1356,14 +1356,21 @@ def characterise_cell(job):
     return liberty_figures(measured), details(measured)
 
 
-def characterise(corner, build_dir, names=cells.LAID_OUT, extracted=None):
-    """[(figures, details)] of every cell, one ngspice session each, in a pool of one worker per core."""
+def characterise(corners, build_dir, names=cells.LAID_OUT, extracted=None):
+    """{corner: [(figures, details)]} of every cell, one ngspice session each.
+
+    Every cell of every corner is one job in a single pool of one worker
+    per core, so the corners run side by side.
+    """
     build_dir = Path(build_dir)
     extracted = Path(extracted) if extracted else build_dir / "extracted"
-    folder = build_dir / "char" / corner.name
-    jobs = [(name, corner, extracted, folder) for name in names]
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
-        return list(pool.map(characterise_cell, jobs))
+    jobs = [(name, corner, extracted, build_dir / "char" / corner.name) for corner in corners for name in names]
+    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+        results = list(pool.map(characterise_cell, jobs))
+    found = {corner.name: [] for corner in corners}
+    for (_, corner, _, _), result in zip(jobs, results):
+        found[corner.name].append(result)
+    return found
 
 
 def write_library(figures, path):
@@ -1381,20 +1388,28 @@ def write_json(path, value):
     os.replace(partial, path)
 
 
-def main(corner_name, build_dir=ROOT / "build", extracted=None):
-    """Characterise one corner into build/lib; returns the Liberty file."""
-    found = corner(corner_name)
+def main(corner_names, build_dir=ROOT / "build", extracted=None):
+    """Characterise the named corners into build/lib; returns their Liberty files."""
+    found = [corner(name) for name in corner_names]
+    if len({each.name for each in found}) != len(found):
+        raise CharError(f"a corner is named twice in {', '.join(corner_names)}")
     build_dir = Path(build_dir)
     folder = build_dir / "lib"
-    figures_path = folder / f"eladia__{found.name}.json"
-    library_path = folder / f"eladia__{found.name}.lib"
-    record_path = build_dir / "char" / found.name / "details.json"
-    for stale in (figures_path, library_path, record_path):
-        stale.unlink(missing_ok=True)
+    paths = {}
+    for each in found:
+        paths[each.name] = (folder / f"eladia__{each.name}.json", folder / f"eladia__{each.name}.lib",
+                            build_dir / "char" / each.name / "details.json")
+        for stale in paths[each.name]:
+            stale.unlink(missing_ok=True)
 
     results = characterise(found, build_dir, extracted=extracted)
     folder.mkdir(parents=True, exist_ok=True)
-    figures = [figure for figure, _ in results]
-    write_json(figures_path, figures)
-    write_json(record_path, [each for _, each in results])
-    return write_library(figures, library_path)
+    written = []
+    for each in found:
+        figures_path, library_path, record_path = paths[each.name]
+        figures = [figure for figure, _ in results[each.name]]
+        write_json(figures_path, figures)
+        record_path.parent.mkdir(parents=True, exist_ok=True)
+        write_json(record_path, [record for _, record in results[each.name]])
+        written.append(write_library(figures, library_path))
+    return written

@@ -26,8 +26,7 @@ def command_build(args):
 
 
 def command_char(args):
-    for name in args.corner.split(","):
-        path = char.main(name, Path(args.build))
+    for path in char.main(args.corner.split(","), Path(args.build)):
         print(f"eladia char: wrote {path}")
 
 

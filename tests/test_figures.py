@@ -341,13 +341,24 @@ def test_a_missing_extracted_netlist_fails(tmp_path):
         char.measure(CELL, corner, tmp_path, tmp_path / "run", SLEWS, LOADS)
 
 
+@pytest.mark.parametrize("edit, message", [
+    (lambda line: line + "q", "cannot read capacitance"),
+    (lambda line: "R0 " + " ".join(line.split()[1:3]) + " 10", "cannot read 'R0 "),
+])
+def test_a_garbled_capacitor_line_fails(tmp_path, edit, message):
+    text = (EXTRACTED / f"{CELL}.spice").read_text()
+    line = re.search(r"^C\S+ \S+ \S+ \S+$", text, re.M)[0]
+    (tmp_path / f"{CELL}.spice").write_text(text.replace(line, edit(line), 1))
+    _, corner = buffer()
+    with pytest.raises(char.CharError, match=re.escape(message)):
+        char.measure(CELL, corner, tmp_path, tmp_path / "run", SLEWS, LOADS)
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("Cw0 A A_N 5.27e-17", "Cw0 A A_N 5.27e-17q", "cannot read capacitance"),
-    ("Cw0 A A_N 5.27e-17", "R0 A A_N 10", "cannot read 'R0 A A_N 10'"),
     (f".subckt {CELL} ", ".subckt el_ecrl_nocell_1 ", f"holds no .subckt {CELL}"),
     (f".subckt {CELL} A A_N ", f".subckt {CELL} A_N A ", "differ from the schematic"),
 ])
-def test_a_garbled_extracted_netlist_fails(tmp_path, old, new, message):
+def test_a_garbled_subcircuit_line_fails(tmp_path, old, new, message):
     text = (EXTRACTED / f"{CELL}.spice").read_text()
     assert text.count(old) == 1
     (tmp_path / f"{CELL}.spice").write_text(text.replace(old, new))

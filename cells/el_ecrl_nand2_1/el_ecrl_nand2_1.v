@@ -29,12 +29,12 @@ module el_ecrl_nand2_1 (A, A_N, B, B_N, PC, Y, Y_N
     assign Y_N = PC & ~state;
 
     specify
-        (PC => Y)   = (2.939, 1.622);
-        (PC => Y_N) = (2.78, 1.282);
-        $setuphold(posedge PC, A, 0.05028, 3.12);
-        $setuphold(posedge PC, A_N, 0.05028, 3.12);
-        $setuphold(posedge PC, B, 0.04283, 3.12);
-        $setuphold(posedge PC, B_N, 0.04283, 2.247);
+        (PC => Y)   = (2.975, 1.751);
+        (PC => Y_N) = (2.772, 1.246);
+        $setuphold(posedge PC, A, 0.03586, 1.958);
+        $setuphold(posedge PC, A_N, 0.03586, 2.029);
+        $setuphold(posedge PC, B, 0.02908, 1.839);
+        $setuphold(posedge PC, B_N, 0.02908, 2.135);
     endspecify
 
 endmodule
