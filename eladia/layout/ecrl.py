@@ -127,6 +127,23 @@ def pair(y_n, y):
             Gate("MP1", y - offset), Contact("Y", y))
 
 
+def column(net, x, bottom=LOW - LI1_END, top=REACH):
+    """A li1 column of one contact's width, centred at x."""
+    return (net, x - CONTACT / 2, bottom, x + CONTACT / 2, top)
+
+
+def bent(net, pad, x):
+    """An input whose gate contact sits under a pull-up contact, carried
+    across to a column of its own at x."""
+    return ((net, pad - CONTACT / 2, LOW - LI1_END, x + CONTACT / 2, LOW + CONTACT + LI1_END),
+            column(net, x))
+
+
+def crossing(x):
+    """Y_N from its column at x back to its p contact at the left end."""
+    return ("Y_N", ((x, TRACKS[5]), (0.295, TRACKS[5]), (0.295, P_MCON)))
+
+
 # Y climbs the left edge to the MP2 contact and crosses to its p contact
 # at the right end of the p row over the li1 track. Y_N climbs a column at
 # the right to the MP1 contact and crosses back to its p contact at the
@@ -134,6 +151,12 @@ def pair(y_n, y):
 # reaches both the 0.85 um and the 1.19 um track, and each output column
 # the same two, so a pin beside another on the next track still has a
 # height of its own.
+PAIR_LI1 = (("Y",  0.085, FOOT,      0.255, TRACK[1]),
+            ("Y",  0.085, P_PAD[0],  0.595, P_PAD[1]),
+            ("Y",  0.085, TRACK[0],  1.29,  TRACK[1]),
+            ("Y",  1.12,  TRACK[0],  1.29,  HEAD),
+            ("PC", 0.665, PC_LI1[0], 0.835, PC_LI1[1]))
+
 BUF_1 = Plan(
     sites=4,
     nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Contact("VGND", 0.75),
@@ -141,17 +164,11 @@ BUF_1 = Plan(
     pfets=pair(0.295, 1.205),
     pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW),
           Pad("MP2", 0.51, UPPER), Pad("MP1", 1.55, UPPER)),
-    li1=(("Y",   0.085, FOOT,      0.255, TRACK[1]),
-         ("Y",   0.085, P_PAD[0],  0.595, P_PAD[1]),
-         ("Y",   0.085, TRACK[0],  1.29,  TRACK[1]),
-         ("Y",   1.12,  TRACK[0],  1.29,  HEAD),
-         ("A_N", 0.425, LOW - LI1_END, 0.935, LOW + CONTACT + LI1_END),
-         ("A_N", 0.765, LOW - LI1_END, 0.935, REACH),
-         ("A",   1.105, LOW - LI1_END, 1.275, REACH),
-         ("Y_N", 1.12,  FOOT,      1.635, KNEE),
-         ("Y_N", 1.465, FOOT,      1.635, CLIMB),
-         ("PC",  0.665, PC_LI1[0], 0.835, PC_LI1[1])),
-    crossing=("Y_N", ((1.55, TRACKS[5]), (0.295, TRACKS[5]), (0.295, P_MCON))),
+    li1=PAIR_LI1 + bent("A_N", 0.51, 0.85) + (
+        column("A", 1.19),
+        ("Y_N", 1.12, FOOT, 1.635, KNEE),
+        column("Y_N", 1.55, FOOT, CLIMB)),
+    crossing=crossing(1.55),
     labels=(("A_N", 0.51, 0.93), ("A", 1.19, 0.93), ("Y", 0.17, 1.00),
             ("Y_N", 1.55, 1.00), ("PC", 0.75, 2.21)),
 )
@@ -167,18 +184,12 @@ NAND2_1 = Plan(
     pfets=pair(0.295, 1.205),
     pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW), Pad("MN3", 1.73, LOW),
           Pad("MN4", 2.41, LOW), Pad("MP2", 0.51, UPPER), Pad("MP1", 2.07, UPPER)),
-    li1=(("Y",   0.085, FOOT,      0.255, TRACK[1]),
-         ("Y",   0.085, P_PAD[0],  0.595, P_PAD[1]),
-         ("Y",   0.085, TRACK[0],  1.29,  TRACK[1]),
-         ("Y",   1.12,  TRACK[0],  1.29,  HEAD),
-         ("A",   0.425, LOW - LI1_END, 0.935, LOW + CONTACT + LI1_END),
-         ("A",   0.765, LOW - LI1_END, 0.935, REACH),
-         ("B",   1.105, LOW - LI1_END, 1.275, REACH),
-         ("A_N", 1.645, LOW - LI1_END, 1.815, REACH),
-         ("B_N", 2.325, LOW - LI1_END, 2.495, REACH),
-         ("Y_N", 1.985, FOOT,      2.155, CLIMB),
-         ("PC",  0.665, PC_LI1[0], 0.835, PC_LI1[1])),
-    crossing=("Y_N", ((2.07, TRACKS[5]), (0.295, TRACKS[5]), (0.295, P_MCON))),
+    li1=PAIR_LI1 + bent("A", 0.51, 0.85) + (
+        column("B", 1.19),
+        column("A_N", 1.73),
+        column("B_N", 2.41),
+        column("Y_N", 2.07, FOOT, CLIMB)),
+    crossing=crossing(2.07),
     labels=(("A", 0.51, 0.93), ("B", 1.19, 0.93), ("A_N", 1.73, 0.93), ("B_N", 2.41, 0.93),
             ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", 0.75, 2.21)),
 )
