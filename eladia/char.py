@@ -593,13 +593,6 @@ def largest(values):
     return max(values, key=lambda item: item[1])
 
 
-def probe(wave, name):
-    try:
-        return wave[name]
-    except KeyError:
-        raise CharError(f"the run holds no {name}") from None
-
-
 def cycle_energy(wave, voltage, current, start, period=PERIOD, periods=PERIODS - 1):
     """Energy that a source gives in one PC cycle, over whole periods.
 
@@ -609,8 +602,8 @@ def cycle_energy(wave, voltage, current, start, period=PERIOD, periods=PERIODS -
     """
     if periods < 1 or periods != int(periods):
         raise CharError(f"an energy window of {periods} periods is no whole number of them")
-    volts = probe(wave, voltage) if isinstance(voltage, str) else [voltage] * len(wave.time)
-    power = [-v * i for v, i in zip(volts, probe(wave, current))]
+    volts = wave[voltage] if isinstance(voltage, str) else [voltage] * len(wave.time)
+    power = [-v * i for v, i in zip(volts, wave[current])]
     return integral(wave.time, power, start, start + periods * period) / periods
 
 
@@ -623,14 +616,14 @@ def device_energy(wave, netlist, loads, start, stop):
     def volts(node):
         if node in ("0", "gnd"):
             return [0.0] * len(wave.time)
-        return probe(wave, node_vector(netlist, node))
+        return wave[node_vector(netlist, node)]
 
     total = 0.0
     for device in netlist.devices:
         drain, gate, source, bulk = (volts(node) for node in device[2:])
-        channel = probe(wave, device_vector(device, "id"))
-        to_drain = probe(wave, device_vector(device, "ibd"))
-        to_source = probe(wave, device_vector(device, "ibs"))
+        channel = wave[device_vector(device, "id")]
+        to_drain = wave[device_vector(device, "ibd")]
+        to_source = wave[device_vector(device, "ibs")]
         # ngspice gives the channel current unsigned and the junction
         # currents of a pfet in the polarity of an nfet
         polarity = -1 if "pfet" in device[1] else 1
@@ -984,11 +977,16 @@ class Sweep:
         self.results = [reference] + sorted(swept + list(found), key=lambda result: -result[0])
 
 
+def race_result(cell, wave, run, vdd):
+    """(offset, right, split) of one race run."""
+    return (run.label["offset"], *outcome(cell, wave, run.label["race"], run.label["ramp"], vdd))
+
+
 def record_race(cell, wave, run, vdd, sweeps):
     """Keep the outcome of one race run in its sweep."""
     race, row, offset = run.label["race"], run.label["slew"], run.label["offset"]
     sweep = sweeps.setdefault((race.name, row), Sweep(race, row, run.label["ramp"], []))
-    result = (offset, *outcome(cell, wave, race, run.label["ramp"], vdd))
+    result = race_result(cell, wave, run, vdd)
     if offset is None:
         sweep.results.insert(0, result)
     else:
@@ -1119,8 +1117,7 @@ def refined(cell, corner, netlist, folder, sweeps, thresholds=THRESHOLDS):
                 runs.append(run)
         found = {}
         for run, wave in session(cell, corner, netlist, runs, Path(folder) / f"refine{next(rounds)}"):
-            result = (run.label["offset"], *outcome(cell, wave, run.label["race"], run.label["ramp"], corner.vdd))
-            found.setdefault(keys[run.name], []).append(result)
+            found.setdefault(keys[run.name], []).append(race_result(cell, wave, run, corner.vdd))
         return found
 
     return refine(sweeps, simulate, thresholds)
