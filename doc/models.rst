@@ -55,6 +55,44 @@ test_residual_and_dip_of_the_extracted_cells in tests/test_energy.py measured th
 
 The rows were checked on the extracted el_ecrl_buf_1 at tt_025C_1v80 with a 1 ns PC ramp and 4 fF on each output. With A high at the rising edge, Y rose to 1.80 V and Y_N stayed at 0 V. When the pair went to null 19 ns into the high part of PC, both outputs were unchanged 20 ns later. When the pair went instead to the opposite valid pair, the outputs had swapped 20 ns later. A gate is therefore transparent to a valid pair for the whole time PC is high, and only the four-phase order, in which the driver returns to null before it gives the next pair, keeps a stored value.
 
+el_cmos2ad_1 takes a static CMOS level on A and makes the complement A_N inside the cell with a static inverter on VPWR. A is never null, and it may go straight to the opposite level. The cell's state is A as PC rises. The rows below give its behaviour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PC
+     - A
+     - State
+     - Y
+     - Y_N
+   * - rises
+     - 0 or 1
+     - takes A
+     - state
+     - not state
+   * - rises
+     - x or z
+     - x
+     - x
+     - x
+   * - high
+     - stands
+     - holds
+     - state
+     - not state
+   * - high
+     - moves
+     - x
+     - x
+     - x
+   * - low
+     - any
+     - holds
+     - 0
+     - 0
+
+The transistors follow A for as long as PC is high, since A_N and A drive the two trees directly. A move of A in that time flips the outputs while the next stage holds, and an ECRL gate in hold takes the opposite pair. A move during PC's fall flips what is left of the high output in the same way. The hold of A therefore lasts from PC's rise to the end of PC's fall, and A may move only while PC is low. The model marks a move while PC is high with x, and the hold of section 7 covers the fall.
+
 2. Liberty cell
 ===============
 
@@ -123,6 +161,8 @@ The delay and transition tables are indexed by PC slew from 0.3 ns to 15 ns and 
 
 An output rises only as PC rises and falls only as PC falls, so the rising_edge arc holds only rise tables and the falling_edge arc only fall tables. OpenSTA then times each gate as a flip-flop. A value leaves a gate at its PC rise and meets the setup of the next gate at that gate's PC rise, a quarter period later. The return to zero at the PC fall meets the next gate's hold.
 
+el_cmos2ad_1 has the same groups, with A as its only input and next_state A. The setup_rising of A comes from a flip of A from the opposite level, its rise_constraint from A rising and its fall_constraint from A falling. Its hold_rising is the four-phase schedule of section 7, the same for both edges of A. The capacitance of A includes the gates of the static inverter, and the internal power of PC includes what that inverter draws from VPWR.
+
 The stored bit is written as an ff and not as the latch of the plan. The gate's transparency while PC is high is real, but the four-phase order never shows it. The latch form lost half of its simulated constraints under the chosen stimulus and failed with the cell's own vectors (section 5). The ff says nothing of an input that moves to the opposite pair late in the high part of PC, which flips the gate. The four-phase order rules that out, since a driver gives its next pair only after this gate's PC has fallen.
 
 3. Verilog model
@@ -146,12 +186,16 @@ The specify block comes from the Liberty file of the typical corner. Its entries
    * - $setuphold(posedge PC, rail, setup, hold)
      - the largest entry of the rail's setup_rising and hold_rising tables
 
+The model of el_cmos2ad_1 follows the rows of section 1 for that cell. It takes A as PC rises, and it stores x when A moves while PC is high or when A is x or z at the rise. Y and Y_N show that x until PC falls. Its $setuphold carries a notifier that stores x as well, so a setup violation before the rise and a hold violation up to the end of PC's fall are marked too. The hold part after PC's digital fall shows nothing, since Y and Y_N read 0 while PC is low and the next rise takes A afresh.
+
 ``python -m eladia.verilog --lib LIB --out build/views`` writes a model for every cell of the Liberty file. tests/test_verilog.py runs four el_ecrl_buf_1 models on pc0 to pc3 in Icarus Verilog with null, x and z bubbles from the driver. Each value reaches the last stage four phases after the driver gave it, and no stage ever stores x. The same bench fails on a model that takes an invalid pair as x while PC is high, the failure of row R2 of the design review.
+
+The same file runs el_cmos2ad_1 on pc0 ahead of three el_ecrl_buf_1 models on pc1 to pc3, with A moving 20 ns before each rise of pc0. Every stage shows each value of A in its hold, and no output is ever x. In a second run A moves again 30 ns after pc0 rises, and Y and Y_N of el_cmos2ad_1 read x 10 ns later. The buffer on pc1 took the pair as pc1 rose and holds it while the pair is x. The bench fails on a model that holds through the move, and on the transparent model of the ECRL gates written for a static input, which gives a level in place of the x. Icarus Verilog parses $setuphold and runs no timing check, so no bench of the project sees the notifier. tests/test_verilog.py keeps a setup violation 20 ps before the rise as a listed miss for that reason.
 
 4. Sign-off stimulus
 ====================
 
-signoff drives each gate with complementary pairs that move only while PC is low. The keys are listed below.
+signoff drives each gate with complementary pairs that move only while PC is low, and el_cmos2ad_1 with its own sequence. The keys are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -160,16 +204,24 @@ signoff drives each gate with complementary pairs that move only while PC is low
      - Value
    * - legal, el_ecrl_buf_1
      - (A ^ A_N)
-   * - legal, el_ecrl_nand2_1
+   * - legal, el_ecrl_nand2_1 and el_ecrl_xor2_1
      - (A ^ A_N) & (B ^ B_N)
-   * - precharge
+   * - precharge, every ECRL gate
      - !PC
+   * - vectors, el_cmos2ad_1
+     - the sequence below, with no legal and no precharge
    * - levels, Y and Y_N
      - 0.6 * vdd and 0.9 * vdd
    * - models.differs, hold
      - the reason of section 6
 
 With these keys signoff walks each evaluation from each stored value, 20 steps for el_ecrl_buf_1 and 52 for el_ecrl_nand2_1, and signoff arcs simulates the setup of every rail on both data edges. The cell's own vectors were the other choice. They can put the null into the hold, which legal and precharge cannot, but with vectors signoff simulates no constraint at all. Legal and precharge were therefore kept.
+
+The sequence of el_cmos2ad_1 starts from A at 0 and PC at 0 and moves A only while PC is low. It evaluates 0 from power-up, 1 from 0, 1 from 1, 0 from 1 and 0 from 0.
+
+.. code-block:: text
+
+   PC=1, PC=0, A=1, PC=1, PC=0, PC=1, PC=0, A=0, PC=1, PC=0, PC=1, PC=0
 
 A legal expression cannot state the order of the four phases. With null allowed only while PC is high, the expression "!(A & A_N) & (A | A_N | PC)", signoff found no way back from a null pair, and logic stopped after 3 steps with "the model never gave Y two known levels". The null rows of section 1 are thus left to the Verilog chain of section 3 and to the eval bench.
 
@@ -217,6 +269,49 @@ The results are listed below.
 The chosen form also passes logic and liberty on el_ecrl_nand2_1 at both corners, 17 of 17 logic items and 30 of 30 liberty items over the two cells. OpenSTA reads the falling_edge arc of the latch form as a negative level-sensitive latch, and the ff form as a falling edge-triggered flip-flop.
 
 A Verilog model that stores x on a null pair passed logic with legal and precharge. With the vectors it failed, "the model gives x in 5 steps where Liberty's function gives a level". signoff logic therefore does not guard row R2 under the chosen keys, and the Icarus chain of section 3 does.
+
+The form of el_cmos2ad_1 was chosen by the runs below. el_cmos2ad_1 had no layout yet, so signoff could not extract it. Each run was ``signoff run CONFIG --only logic,liberty,arcs`` on a scratch configuration of kind models, which simulated a stand-in netlist written from the cell table with a few fF of wiring capacitance. The tables were characterised by ``eladia char`` on that netlist at tt_025C_1v80 and ss_100C_1v60, and the configuration named hold under models.differs as signoff/eladia.toml does. Kind models only notes a missing arc where kind cells fails it, so the chosen form is to be run again in signoff/eladia.toml on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - Stored bit
+     - Verilog model
+     - logic
+     - liberty
+     - arcs
+     - What signoff said
+   * - own vectors
+     - ff
+     - x on a move while PC is high
+     - pass, 8 of 8
+     - pass, 15 of 15
+     - pass, 86 of 86
+     - "constraints were not simulated, which takes a Liberty function that is read here, and no vectors"
+   * - precharge
+     - latch, enable PC
+     - transparent while PC is high
+     - pass, 8 of 8
+     - pass, 15 of 15
+     - fail, 88 of 90
+     - the hold of A falling at the 3 ns slew, 52.5 ns, "in ngspice the cell still loses its value at 5.512e+04 ps", at both corners, and the setup and hold of A rising "not simulated, since no allowed input sequence shows them"
+   * - precharge
+     - latch, enable PC
+     - x on a move while PC is high
+     - pass, 8 of 8
+     - pass, 15 of 15
+     - fail, 88 of 90
+     - as above, and logic left out the steps that the model gives as x
+   * - precharge
+     - ff
+     - x on a move while PC is high
+     - fail, 4 of 8
+     - pass, 15 of 15
+     - fail, 90 of 94
+     - "4 of 20 steps differ; first at step 2, after A=0 PC=0, then A=0 PC=1, then A=1 PC=1: 1.800 V after 8.49 ns, and the model says 0", and the hold of both edges of A as above
+
+Own vectors with the ff form passed everything and was kept. The last row is the failure that review finding T4 foresaw. In every form with precharge, signoff's arcs check of hold under models.differs held PC high from its last rise to the end of the run, so A moved while PC was still high at any hold. No finite hold of a cell that follows its input while PC is high can pass that check. Under own vectors signoff simulates no constraint of el_cmos2ad_1, and tests/test_hold.py replays its setup and hold instead (section 7).
 
 6. What signoff arcs asks of the tables
 =======================================
@@ -269,18 +364,28 @@ The index grids and definitions are listed below.
      - latest arrival of the rail before PC's 50% point, from null and from the opposite pair, at which the outputs still end split by 0.9 of PC and split no more than 5% later than with the pair in place early, found by the search below
    * - hold
      - time after PC's 50% point at which the high rail of the pair may return to null, by the same test and search
+   * - setup of a static input
+     - latest arrival of A before PC's 50% point, from the opposite level, on each edge of A, by the same test and search
+   * - hold of a static input
+     - from PC's 50% point on its rise to the end of its fall, T/2 + R/2 for a full ramp R, by the schedule and not by a search
+   * - edges of a static input
+     - 0.5 ns, the ramp of the lowest PC slew, at the start of wait in the delay, energy and capacitance runs, and as long as PC's ramp in the setup search
    * - capacitance
      - charge over swing at the lightest load
    * - leakage
      - DC power of every source with PC high and low in each input state
    * - energy per cycle
-     - net energy from PC, VPWR and VPB over two steady periods with the data toggling, halved, at 2 fF, the largest of the toggling input sequences, with charge returned to PC counted back
+     - net energy from PC, VPWR and VPB over two steady periods with the data toggling, halved, at 2 fF, the largest of the toggling input sequences, with charge returned to PC counted back, from the four-phase runs, or from the held runs for a cell whose inputs are all static
    * - energy check
      - every run of the energy table, at every slew, probed again in the same session and held within 5% of the sum over the cell's own devices, which is the conduction loss of the transistors and the change of stored energy in the extracted capacitors and the loads, less the energy from the input sources
 
 Each setup and hold is found in two steps. The main session sweeps 8 offsets of the rail's edge, each counted from the middle of PC's ramp to the middle of the rail's edge, which lasts as long as PC's ramp. The last offset that passes and the first that fails bracket the boundary. Up to three more sessions, each one batch for every constraint of the cell, cut each bracket into equal parts until it is no wider than 10 ps. The boundary is interpolated on the push-out of the split within the last bracket, or taken at its passing end where the failing run ends wrong. A bracket still wider after the third session stops the characterisation. The races run with the tolerances of the delay runs, because on the 25 ns ramp an error of 1 ps in the split moves the boundary by about 5 ps.
 
 tests/test_hold.py replays the hold in a deck of plain sources with a 20 ps step, for el_ecrl_buf_1 at 0.3 ns and 15 ns on both rails and for A of el_ecrl_nand2_1 at 15 ns. The cell must meet the hold 2% past the figure, or 20 ps past it if that is more. It must miss the hold 10% short of the figure, or 50 ps short if that is more, and also when the hold is timed from the start of PC's ramp. On the slowest ramp the simulation is coarser than the search. On the layouts of the first landing, a separate run of the second deck at three offsets about the figure put the hold of A of el_ecrl_buf_1 at tt 17 ps later than the 2.306 ns that the search gave, an error of 0.7%.
+
+A static input has no null. Its delay, energy and capacitance runs hold A through each period and move it at the start of wait, and every one of them runs three periods. The setup search gives A an edge as long as PC's ramp, because signoff reads a constraint table with the data at the slew of the related pin. The hold of A at the 15 ns slew is 50 ns plus 12.5 ns, 62.5 ns. It is a figure of the period, not of the cell. A static driver in a block meets it by moving A only while its PC is low.
+
+tests/test_hold.py replays the hold of A of el_cmos2ad_1 in a deck of plain sources at 0.3 ns and 15 ns on both edges, with A's edge as long as PC's ramp. A move at the figure leaves the output set to 1 above 0.9 of vdd in hold and the output set to 0 below 0.1 of vdd until the next rise starts. A move 30% short of the figure, which lands while PC is high at 0.3 ns and while PC falls at 15 ns, flips them. The same deck moves A with a 0.5 ns edge in the middle of PC's high part and requires the outputs to cross within 0.5 ns, the time in which the circuit review saw el_cmos2ad_1 corrupted when A fell while PC was high. The file also replays the setup of A at the 15 ns slew on both edges, met 2% past the figure and missed 10% short of it, because signoff simulates no constraint of that cell.
 
 The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are listed below. They come from the build/lib files of the ``make library`` run on the layouts drawn for pin access.
 
@@ -337,6 +442,8 @@ The delay tables take only held input states, which are what signoff drives. In 
 The internal power of PC is the energy of the cell on its own bench, driven by ideal sources and indexed by PC slew. A gate driven by ideal full-swing sources sees its floating output pulled further below VGND than a gate inside a chain, so this figure is not the energy per cycle of a stage in a chain. That figure goes to the datasheet beside the nearest hd cell and comes from the eval bench, which is not built yet and stands in signoff/pending as plan:energy.
 
 tests/test_energy.py compares the energy at one point with a second simulation. At el_ecrl_buf_1, tt_025C_1v80, a 15 ns PC slew and 2 fF, the Liberty file gives 14.25 fJ per cycle. A deck with ideal sources that the test writes itself, integrated by ngspice's own measure, gives 14.41 fJ, and the test holds the two within 3%. The hand figure of the residual and of the turn-on step, from the extracted capacitance of each output plus its load and from the levels of the same deck, is 2.84 fJ. These figures were printed by ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k second_simulation`` on the layouts drawn for pin access. The rest lies outside the formula. It includes the current of the pull-up whose gate is the low output below VGND, which opens before the rising output turns on and conducts into the output that its tree holds at VGND. The hand figure is therefore held only as a lower bound.
+
+The same file compares the energy of el_cmos2ad_1 at tt_025C_1v80, a 15 ns PC slew and 2 fF with a deck of its own in the same way, within 3%. The energy that deck draws from VPWR must exceed C vdd^2 / 2 of A_N, its extracted capacitance and the gate of MN1, which the static inverter charges once in two periods.
 
 The same file runs two known capacitors on the cell's bench through the energy code. 10 fF charged from VPWR in one period and emptied in the next gives 16.02 fJ per cycle against CV^2/2 of 16.2 fJ, and the test holds it within 3%. 10 fF charged and recovered through 10 kOhm by the 25 ns PC ramps gives 0.248 fJ against 2(RC/T)CV^2 of 0.26 fJ for a ramp time T, and the test holds it within 5%. The energy drawn from PC alone would be about 16 fJ. ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py`` prints the figures of this paragraph.
 

@@ -50,6 +50,11 @@ class Cell:
     def outputs(self):
         return tuple(p for p in self.ports if p in ("Y", "Y_N"))
 
+    @property
+    def statics(self):
+        """Inputs with no complement among the ports."""
+        return tuple(p for p in self.inputs if not p.endswith("_N") and p + "_N" not in self.inputs)
+
 
 # ----------------------------------------------------------------------
 # Device builders

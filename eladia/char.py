@@ -53,6 +53,7 @@ PUSH_OUT = 0.05     # of the split time: a constraint's allowed push-out
 OFFSETS  = 8        # offsets in each constraint sweep
 STEP     = 2e-9     # least time that signoff lets a cell settle after an edge
 QUICK    = 0.1e-9   # input edges that only lead up to a measurement
+STATIC   = 0.5e-9   # full edge of a static input, the ramp of the lowest PC slew
 BALANCE  = 0.05     # energy figure against the sum over the devices
 
 SEED     = 1
@@ -134,12 +135,16 @@ def crossing_time(start, duration, edge, thresholds=THRESHOLDS):
 # Logic
 # ----------------------------------------------------------------------
 
+def true_rails(cell):
+    return [rail for rail in cell.inputs if not rail.endswith("_N")]
+
+
 def pairs(cell):
-    return [(rail, rail + "_N") for rail in cell.inputs if not rail.endswith("_N")]
+    return [(rail, rail + "_N") for rail in true_rails(cell) if rail + "_N" in cell.inputs]
 
 
 def vectors(cell):
-    names = [true for true, _ in pairs(cell)]
+    names = true_rails(cell)
     return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
 
 
@@ -157,6 +162,8 @@ def rails(cell, vector):
     levels = {}
     for true, complement in pairs(cell):
         levels[true], levels[complement] = vector[true], 1 - vector[true]
+    for rail in cell.statics:
+        levels[rail] = vector[rail]
     return levels
 
 
@@ -593,6 +600,20 @@ def largest(values):
     return max(values, key=lambda item: item[1])
 
 
+def at_level(values, rail, level):
+    """Those side states of a constraint in which the rail ends at this level; all of them for a level of None."""
+    if level is None:
+        return values
+    found = []
+    for state, value in values:
+        levels = dict(word.split("=", 1) for word in state.split() if "=" in word)
+        if rail not in levels:
+            raise CharError(f"the state {state!r} gives no level of {rail}")
+        if levels[rail] == str(level):
+            found.append((state, value))
+    return found
+
+
 def cycle_energy(wave, voltage, current, start, period=PERIOD, periods=PERIODS - 1):
     """Energy that a source gives in one PC cycle, over whole periods.
 
@@ -655,9 +676,10 @@ def charge(wave, current, start, stop):
 
 @dataclass(frozen=True)
 class Scenario:
-    """Input vectors of successive periods, and whether the inputs return to null."""
+    """Input vectors of successive periods, whether the pairs return to null, and whether the run gives energy."""
     sequence: tuple
     null:     bool
+    metered:  bool = False
 
     @property
     def name(self):
@@ -674,24 +696,29 @@ def scenarios(cell):
         if pair not in toggles:
             toggles.append(pair)
     found = []
-    for null in (True, False):
+    # A cell whose inputs are all static has no null. Its held runs give the
+    # energy, so they run long enough for it.
+    for null in (True, False) if pairs(cell) else (False,):
+        metered = null or not pairs(cell)
         # Held inputs serve delays alone, which need one period to settle
-        periods = PERIODS if null else 2
+        periods = PERIODS if metered else 2
         for first, second in toggles:
             for one, other in ((dict(first), dict(second)), (dict(second), dict(first))):
-                found.append(Scenario(tuple(one if period % 2 else other for period in range(periods)), null))
+                found.append(Scenario(tuple(one if period % 2 else other for period in range(periods)), null,
+                                      metered))
         for vector in every:
-            found.append(Scenario((vector,) * periods, null))
+            found.append(Scenario((vector,) * periods, null, metered))
     return found
 
 
 def scenario_sources(cell, scenario, duration, vdd):
     sources = {"vpc": clock(duration, vdd, len(scenario.sequence))}
-    for true, complement in pairs(cell):
-        for rail in (true, complement):
-            levels = [rails(cell, vector)[rail] for vector in scenario.sequence]
-            shape = four_phase if scenario.null else held
-            sources["v" + rail.lower()] = shape(levels, duration, vdd)
+    for rail in cell.inputs:
+        levels = [rails(cell, vector)[rail] for vector in scenario.sequence]
+        if rail in cell.statics:
+            sources["v" + rail.lower()] = held(levels, STATIC, vdd)
+        else:
+            sources["v" + rail.lower()] = (four_phase if scenario.null else held)(levels, duration, vdd)
     return sources
 
 
@@ -727,7 +754,7 @@ def arc_runs(cell, corner, slews=SLEWS, loads=LOADS, thresholds=THRESHOLDS):
 def checked(run):
     """Whether an arc run gives a figure of the Liberty energy table."""
     scenario = run.label["scenario"]
-    return scenario.null and scenario.sequence[0] != scenario.sequence[1] and run.load == NOMINAL_LOAD
+    return scenario.metered and scenario.sequence[0] != scenario.sequence[1] and run.load == NOMINAL_LOAD
 
 
 def check_runs(netlist, runs):
@@ -839,10 +866,10 @@ def capacitances(cell, wave, run, vdd):
         before = rails(cell, scenario.sequence[period - 1])
         for rail in cell.inputs:
             current = f"i(v{rail.lower()})"
-            if scenario.null and levels[rail]:
+            if scenario.null and rail not in cell.statics and levels[rail]:
                 found[rail].append(abs(charge(wave, current, start, start + QUARTER)) / vdd)
                 found[rail].append(abs(charge(wave, current, start + 2 * QUARTER, start + 3 * QUARTER)) / vdd)
-            elif not scenario.null and levels[rail] != before[rail]:
+            elif (not scenario.null or rail in cell.statics) and levels[rail] != before[rail]:
                 found[rail].append(abs(charge(wave, current, start, start + QUARTER)) / vdd)
         found["PC"].append(abs(charge(wave, "i(vpc)", start + QUARTER, start + 3 * QUARTER)) / vdd)
         found["PC"].append(abs(charge(wave, "i(vpc)", start + 3 * QUARTER, start + PERIOD)) / vdd)
@@ -882,7 +909,29 @@ def races(cell):
                 vector = {**side, true: int(rail == true)}
                 previous = {**side, true: 1 - vector[true]}
                 found += [Race(kind, rail, vector, previous) for kind in KINDS]
+
+    # A static input has no null to come from or return to. Its setup is a
+    # flip from the opposite level on either edge, and its hold comes from
+    # the four-phase schedule, not from a race.
+    for true in cell.statics:
+        for side in (vector for vector in vectors(cell) if vector[true] == 0):
+            if not deciding(cell, true, side):
+                continue
+            for level in (1, 0):
+                found.append(Race("flip", true, {**side, true: level}, {**side, true: 1 - level}))
     return found
+
+
+def schedule_hold(slew, thresholds=THRESHOLDS):
+    """Hold of a static input: from PC's threshold on its rise to the end of its fall, a half period later."""
+    rise = crossing_time(QUARTER, ramp(slew, "rise", thresholds), "rise", thresholds)
+    return 3 * QUARTER + ramp(slew, "fall", thresholds) - rise
+
+
+def schedule_holds(cell, slews, thresholds=THRESHOLDS):
+    """{("hold", rail, row): [(state, value)]} of every static input, in the form of the races' figures."""
+    return {("hold", rail, row): [("schedule", schedule_hold(slew, thresholds))]
+            for rail in cell.statics for row, slew in enumerate(slews)}
 
 
 def offsets(kind, duration):
@@ -901,10 +950,10 @@ def race_sources(cell, race, duration, vdd, offset, thresholds=THRESHOLDS):
     """Sources of one race at one offset; an offset of None gives the reference, with the rail in place early.
 
     Offsets count from PC's input threshold to the middle of the rail's edge,
-    which takes as long as PC's. A flip moves both rails of the pair at once
-    between valid pairs, as signoff does. A setup from null raises the rail
-    alone, and a hold drops it to null; both follow a previous period in the
-    four-phase order.
+    which takes as long as PC's, as signoff takes it. A flip moves both rails
+    of the pair at once between valid pairs, as signoff does. A setup from
+    null raises the rail alone, and a hold drops it to null; both follow a
+    previous period in the four-phase order.
     """
     pc_time = crossing_time(PERIOD + QUARTER, duration, "rise", thresholds)
     wanted, before = rails(cell, race.vector), rails(cell, race.previous)
@@ -1218,6 +1267,7 @@ def measure(name, corner, extracted, folder, slews=SLEWS, loads=LOADS, threshold
 
     # Constraints, refined about each boundary
     constraints = constraint_figures(cell, corner, netlist, folder, found["sweeps"], thresholds)
+    constraints |= schedule_holds(cell, slews, thresholds)
 
     return {"cell": cell.name, "corner": corner, "slews": list(slews), "loads": list(loads),
             "thresholds": dict(thresholds), "area": area(cell), "edges": edges, "steps": steps,
@@ -1231,7 +1281,7 @@ def record_arc(cell, wave, run, vdd, found):
     point = (run.label["slew"], run.label["load"])
     for pin, edge, state, trace in traces(cell, wave, run):
         found["traces"].setdefault((pin, edge, *point), []).append((state, trace))
-    if scenario.null:
+    if scenario.metered:
         toggling = scenario.sequence[0] != scenario.sequence[1]
         table = found["energy"] if toggling else found["constant"]
         table.setdefault(point, []).append((scenario.name, energies(cell, wave, vdd)))
@@ -1267,8 +1317,8 @@ def liberty_figures(measured):
 
     found = measured["constraints"]
 
-    def worst(kind, rail):
-        return [largest(found[(kind, rail, row)])[1] * NS for row in rows]
+    def worst(kind, rail, level=None):
+        return [largest(at_level(found[(kind, rail, row)], rail, level))[1] * NS for row in rows]
 
     constraints = {}
     for true, complement in pairs(cell):
@@ -1276,6 +1326,9 @@ def liberty_figures(measured):
             arrival = [max(a, b) for a, b in zip(worst("null", rail), worst("flip", rail))]
             constraints[rail] = {"setup_rising": {"rise": arrival, "fall": worst("flip", other)},
                                  "hold_rising": worst("hold", rail)}
+    for rail in cell.statics:
+        constraints[rail] = {"setup_rising": {"rise": worst("flip", rail, 1), "fall": worst("flip", rail, 0)},
+                             "hold_rising": worst("hold", rail)}
 
     nominal = loads.index(NOMINAL_LOAD)
     energy = [max(figure["total"] for _, figure in measured["energy"][(row, nominal)]) * PJ for row in rows]

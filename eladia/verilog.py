@@ -91,7 +91,8 @@ def _specify(cell, found):
     for pin in cell.inputs:
         if pin not in found["setup"] or pin not in found["hold"]:
             raise ModelError(f"{cell.name}: Liberty lacks the setup or hold of {pin}")
-        checks.append(f"$setuphold(posedge PC, {pin}, {found['setup'][pin]:.4g}, {found['hold'][pin]:.4g});")
+        notifier = ", notifier" if pin in cell.statics else ""
+        checks.append(f"$setuphold(posedge PC, {pin}, {found['setup'][pin]:.4g}, {found['hold'][pin]:.4g}{notifier});")
     width = max(len(path) for path, _ in paths)
     return (["    specify"]
             + [f"        {path:<{width}} = {delays}" for path, delays in paths]
@@ -118,6 +119,7 @@ def _header(cell, source):
             "`endif",
             "",
             "    reg state;",
+            *(["    reg notifier;"] if "PC" in cell.ports and cell.statics else []),
             ""]
 
 
@@ -129,6 +131,32 @@ def _clocked(cell):
             f"    always @({' or '.join(cell.inputs + ('PC',))})",
             f"        if (PC === 1'b1 && {_valid(cell)})",
             f"            state <= {_expression(cell.function)};",
+            "",
+            "    assign Y   = PC & state;",
+            "    assign Y_N = PC & ~state;",
+            ""]
+
+
+def _sampled(cell):
+    return ["    // A static input is taken as PC rises and must then stand until PC",
+            "    // has fallen. The transistors follow a move in between and flip the",
+            "    // next stage in its hold, so the model stores x, which Y and Y_N",
+            "    // show until PC falls.",
+            "    always @(posedge PC)",
+            f"        if ({_valid(cell)})",
+            f"            state <= {_expression(cell.function)};",
+            "        else",
+            "            state <= 1'bx;",
+            "",
+            f"    always @({' or '.join(cell.statics)})",
+            "        if (PC !== 1'b0)",
+            "            state <= 1'bx;",
+            "",
+            "    // Setup and hold violations seen by the timing check. Its hold runs",
+            "    // to the end of PC's ramp, past the digital fall, where the x no",
+            "    // longer shows.",
+            "    always @(notifier)",
+            "        state <= 1'bx;",
             "",
             "    assign Y   = PC & state;",
             "    assign Y_N = PC & ~state;",
@@ -148,7 +176,9 @@ def model(name, found=None, source="the cell table"):
     """The Verilog text of one cell. found is its timing(), or None for a model with no specify block."""
     cell = cell_table.cell(name)
     lines = _header(cell, source)
-    if "PC" in cell.ports:
+    if "PC" in cell.ports and cell.statics:
+        lines += _sampled(cell)
+    elif "PC" in cell.ports:
         lines += _clocked(cell)
     elif found is None:
         lines += _static(cell)

@@ -40,6 +40,10 @@ def test_table_holds_the_plan_cells_and_ports():
         assert cell.all_ports[-4:] == ("VGND", "VNB", "VPB", "VPWR")
 
 
+def test_only_the_converter_has_a_static_input():
+    assert {cell.name: cell.statics for cell in cells.CELLS if cell.statics} == {"el_cmos2ad_1": ("A",)}
+
+
 def test_devices_are_the_two_kit_devices_at_starting_size():
     for cell in cells.CELLS:
         for device in cell.devices:

@@ -378,7 +378,7 @@ RESIDUAL_AT_RISE = (0.44, 0.54)     # V, the same a quarter period later
 DIP              = (-0.36, -0.26)   # V, lowest level of the low output in the PC fall
 
 
-@pytest.mark.parametrize("name", cells.LAID_OUT)
+@pytest.mark.parametrize("name", [name for name in cells.LAID_OUT if not cells.cell(name).statics])
 def test_residual_and_dip_of_the_extracted_cells(name, tmp_path):
     """Every input state with nulls, at tt with the nominal 25 ns PC ramp,
     2 fF on each output and ideal sources, read in the last period."""
@@ -403,3 +403,120 @@ def test_residual_and_dip_of_the_extracted_cells(name, tmp_path):
     for key, (least, most) in (("fall", RESIDUAL_AT_FALL), ("rise", RESIDUAL_AT_RISE), ("dip", DIP)):
         assert least <= min(levels[key]) and max(levels[key]) <= most, (key, levels[key])
     assert max(levels["fall"]) < 0.6 * corner.vdd
+
+
+# ----------------------------------------------------------------------
+# Energy of the converter at one point
+# ----------------------------------------------------------------------
+
+EPSILON_OX = 3.9 * 8.854e-12      # F/m
+OXIDE      = 4.148e-9             # m, toxe of the kit's model card
+GATE_AREA  = 0.42e-6 * 0.15e-6    # m2
+
+
+def converter_deck(netlist_path, vdd):
+    """el_cmos2ad_1 at tt, 2 fF on each output, A toggling with 0.5 ns edges at the start of each period.
+
+    The PC ramps last 25 ns, the 15 ns slew. ngspice integrates the power of
+    PC and of VPWR and VPB apart.
+    """
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    clock = [(0, 0)]
+    for period in range(3):
+        start = 100 * period
+        clock += [(start + 25, 0), (start + 50, vdd), (start + 75, vdd), (start + 100, 0)]
+
+    def static(levels):
+        points = [(0, levels[0] * vdd)]
+        for period in range(1, len(levels)):
+            points += [(100 * period, levels[period - 1] * vdd), (100 * period + 0.5, levels[period] * vdd)]
+        return points
+
+    # A's 0.5 ns edges need a finer step than the buffer's deck. With that
+    # deck's 0.2 ns and reltol of 1e-4, the PC energy read 7% low.
+    lines = ["* second simulation of el_cmos2ad_1", f'.lib "{kit}" tt', ".temp 25",
+             f'.include "{netlist_path}"', ".option method=gear reltol=1e-5"]
+    for order, levels in ((1, (1, 0, 1)), (2, (0, 1, 0))):
+        lines += [f"vpc{order} pc{order} 0 {pwl(clock)}",
+                  f"va{order} a{order} 0 {pwl(static(levels))}",
+                  f"vpwr{order} vpwr{order} 0 {vdd:g}", f"vpb{order} vpb{order} 0 {vdd:g}",
+                  f"x{order} a{order} pc{order} y{order} z{order} 0 0 vpb{order} vpwr{order} el_cmos2ad_1",
+                  f"cy{order} y{order} 0 2f", f"cz{order} z{order} 0 2f"]
+    lines += [".control", "set num_threads=1", "tran 0.01n 300n 0 0.02n"]
+    for order in (1, 2):
+        lines += [f"let clock{order} = -v(pc{order})*i(vpc{order})",
+                  f"let supply{order} = -{vdd:g}*(i(vpwr{order}) + i(vpb{order}))",
+                  f"meas tran clock{order} integ clock{order} from=100n to=300n",
+                  f"meas tran supply{order} integ supply{order} from=100n to=300n"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_converter_energy_meets_a_second_simulation_and_its_inverter_draws_from_vpwr(tmp_path):
+    """el_cmos2ad_1, tt_025C_1v80, 15 ns PC slew, 2 fF on each output.
+
+    The static inverter charges its output A_N from VPWR once in the two
+    periods, so VPWR gives at least C_A_N vdd^2 / 2 per cycle, with C_A_N the
+    extracted capacitance of A_N and the gate of MN1. The drains of the
+    inverter are left out, so this is a lower bound.
+    """
+    cell, corner = cells.cell("el_cmos2ad_1"), char.corner("tt_025C_1v80")
+    netlist = char.read_netlist(EXTRACTED / f"{cell.name}.spice", cell)
+    vdd = corner.vdd
+    text = char.ngspice(converter_deck(netlist.path.resolve(), vdd), tmp_path / "second")
+    found = {name: float(value) for name, value in
+             re.findall(rf"^(clock1|clock2|supply1|supply2)\s*=\s*({char.NUMBER})", text, re.M)}
+    assert set(found) == {"clock1", "clock2", "supply1", "supply2"}, text[-2000:]
+
+    second = max(found["clock1"] + found["supply1"], found["clock2"] + found["supply2"]) / 2
+    figure = liberty_energy(LIBRARY, cell.name, SLEW)
+    supply = min(found["supply1"], found["supply2"]) / 2
+
+    wiring = sum(farads for first, other, farads in netlist.capacitors if "a_n" in (first, other))
+    hand = (wiring + EPSILON_OX / OXIDE * GATE_AREA) * vdd ** 2 / 2
+    print(f"Liberty {figure * 1e15:.3f} fJ  second {second * 1e15:.3f} fJ  VPWR {supply * 1e15:.3f} fJ  "
+          f"hand VPWR {hand * 1e15:.3f} fJ  C_A_N wiring {wiring * 1e15:.3f} fF")
+    assert figure == near(second, 0.03)
+    assert hand < supply < figure
+
+
+def test_residual_of_the_converter_reads_0_and_its_low_output_stays_at_vgnd(tmp_path):
+    """el_cmos2ad_1 never sees null, so the tree of its low output holds it
+    at VGND from the move of A on, and it does not dip. The output that fell
+    keeps the residual of its pull-up, which must stay under the highest 0
+    of the levels."""
+    cell, corner = cells.cell("el_cmos2ad_1"), char.corner("tt_025C_1v80")
+    netlist = char.read_netlist(EXTRACTED / f"{cell.name}.spice", cell)
+    runs = char.arc_runs(cell, corner, slews=(SLEW,), loads=(char.NOMINAL_LOAD,))
+    assert len(runs) == 4
+    end = char.PERIODS * char.PERIOD
+    levels = {"fall": [], "rise": [], "low": []}
+    for run, wave in char.session(cell, corner, netlist, runs, tmp_path):
+        last = run.label["scenario"].sequence[-1]
+        high = f"v({char.high_output(cell, last).lower()})"
+        low = f"v({char.low_output(cell, last).lower()})"
+        levels["fall"].append(char.at(wave, high, end))
+        levels["rise"].append(char.at(wave, high, end + char.QUARTER))
+        levels["low"] += [volts for time, volts in zip(wave.time, wave[low])
+                          if end - char.PERIOD + char.QUARTER <= time <= end]
+    print(cell.name, " ".join(f"{key} {min(values):.3f} to {max(values):.3f} V" for key, values in levels.items()))
+
+    assert max(levels["fall"]) < 0.6 * corner.vdd and min(levels["rise"]) > 0
+    assert -0.05 < min(levels["low"]) and max(levels["low"]) < 0.05
+
+
+def test_converter_energy_meets_the_device_sum_with_its_inverter(tmp_path):
+    """The toggling runs of el_cmos2ad_1 at the slowest slew, each checked
+    against its own devices, the static inverter among them."""
+    cell, corner = cells.cell("el_cmos2ad_1"), char.corner("tt_025C_1v80")
+    netlist = char.read_netlist(EXTRACTED / f"{cell.name}.spice", cell)
+    assert {"a_n"} <= set(netlist.nodes())
+    runs = char.check_runs(netlist, char.arc_runs(cell, corner, slews=(SLEW,), loads=(char.NOMINAL_LOAD,)))
+    assert [run.label["scenario"].name for run in runs] == ["held A=1 / A=0 / A=1", "held A=0 / A=1 / A=0"]
+    for run, wave in char.session(cell, corner, netlist, runs, tmp_path):
+        check = char.balance(cell, corner, netlist, wave, run)
+        parts = char.energies(cell, wave, corner.vdd)
+        print(f"{run.label['scenario'].name}  figure {check['figure'] * 1e15:.3f} fJ  devices "
+              f"{check['check'] * 1e15:.3f} fJ  VPWR {parts['vpwr'] * 1e15:.3f} fJ  error {check['error']:+.2%}")
+        assert parts["vpwr"] > 0.2 * parts["total"]
+        assert check["figure"] == near(check["check"], char.BALANCE)

@@ -382,3 +382,191 @@ def test_hold_is_met_just_past_it_and_missed_well_short_of_it(case, characterise
     allowed = char.PUSH_OUT * (reference - case.middle)
     met = [right and split is not None and split - reference <= allowed for right, split in others]
     assert met == [True, False, False]
+
+
+# ----------------------------------------------------------------------
+# Static input of el_cmos2ad_1
+# ----------------------------------------------------------------------
+
+CONVERTER = "el_cmos2ad_1"
+SETTLED   = 0.1         # of vdd: the output set to 0 stays below this
+SHORT     = 0.3         # share of the hold by which a move comes too early
+NEXT      = 225e-9      # start of PC's third rise, the end of the record
+REVIEW    = 0.5e-9      # the circuit review saw the outputs corrupted this soon
+
+
+@dataclass(frozen=True)
+class Move:
+    """A of el_cmos2ad_1 moving once from level to 1 - level, its edge centred at time, or staying.
+
+    The edge lasts as long as PC's ramp, as the Liberty tables take it, or
+    as long as given.
+    """
+    slew:  float
+    level: int
+    time:  float = None
+    edge:  float = None
+
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+
+def move_wave(move):
+    level, edge = move.level * VDD, move.edge or move.ramp
+    points = [(0.0, level)]
+    if move.time is not None:
+        points += [(move.time - edge / 2, level), (move.time + edge / 2, VDD - level)]
+    return points + [(NEXT, points[-1][1])]
+
+
+def static_deck(moves):
+    """Each move on its own instance, under PC rising at 25 ns and 125 ns, in one transient."""
+    models = kits.root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    lines = ["* el_cmos2ad_1 with its input moving about the hold and setup", f'.lib "{models}" tt', ".temp 25",
+             ".option seed=1", f'.include "{EXTRACTED / CONVERTER}.spice"',
+             f"vpwr vpwr 0 {VDD}", f"vpb vpb 0 {VDD}", "vgnd vgnd 0 0", "vnb vnb 0 0"]
+    for ramp in sorted({move.ramp for move in moves}):
+        clock = pc_wave(ramp) + [(END + ramp, 0.0), (NEXT, 0.0)]
+        lines.append(f"vpc{ramp * 1e12:.0f} pc{ramp * 1e12:.0f} 0 {pwl(clock)}")
+    probes = []
+    for index, move in enumerate(moves):
+        lines += [f"va_{index} a_{index} 0 {pwl(move_wave(move))}",
+                  f"x{index} a_{index} pc{move.ramp * 1e12:.0f} y_{index} y_n_{index} vgnd vnb vpb vpwr {CONVERTER}",
+                  f"cy_{index} y_{index} 0 {LOAD}", f"cy_n_{index} y_n_{index} 0 {LOAD}"]
+        probes += [f"v(y_{index})", f"v(y_n_{index})"]
+    # With the sparse solver and step limit of the deck above, ngspice stopped
+    # at a corner of these sources with a time step too small
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option klu method=gear chgtol=1e-16 reltol=1e-4", f"tran 10p {NEXT:.6g} 0 10p",
+              f"wrdata second.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_static(moves, folder):
+    deck, probes = static_deck(moves)
+    char.ngspice(deck, folder)
+    return char.read_wave(folder / "second.txt", probes, NEXT)
+
+
+def pins(index, level):
+    """Probes of the output that level sets to 1 and of the one it sets to 0."""
+    high, low = ("y", "y_n") if level else ("y_n", "y")
+    return f"v({high}_{index})", f"v({low}_{index})"
+
+
+def stands(wave, index, move):
+    """Whether the value taken at the first PC rise stands until the second rise starts.
+
+    The output set to 1 must reach 0.9 vdd before PC falls, and the one set
+    to 0 must stay below SETTLED of vdd all the while.
+    """
+    high, low = pins(index, move.level)
+    peak = char.at(wave, high, 75e-9)
+    worst = max(volts for time, volts in zip(wave.time, wave[low]) if 25e-9 <= time <= RISE)
+    return peak >= char.SWING * VDD and worst < SETTLED * VDD
+
+
+def corrupted_after(wave, index, move):
+    """Time from the middle of A's edge to the outputs crossing, or None."""
+    high, low = pins(index, move.level)
+    difference = char.Wave(wave.time, {"d": [a - b for a, b in zip(wave[high], wave[low])]})
+    crossed = char.crossing(difference, "d", 0.0, False, move.time - (move.edge or move.ramp), RISE)
+    return None if crossed is None else crossed - move.time
+
+
+def pc_middle(ramp, rise=25e-9):
+    return char.crossing_time(rise, ramp, "rise")
+
+
+HOLD_CASES = [(slew, level) for slew in (0.3e-9, 15e-9) for level in (1, 0)]
+
+
+@pytest.fixture(scope="module")
+def static_holds(tmp_path_factory):
+    """Each slew and level with A staying, moving at the hold, 30% short of it, and halfway through PC's high part."""
+    moves = []
+    for slew, level in HOLD_CASES:
+        ramp, hold = slew / 0.6, char.schedule_hold(slew)
+        middle = pc_middle(ramp)
+        moves += [Move(slew, level), Move(slew, level, middle + hold), Move(slew, level, middle + (1 - SHORT) * hold),
+                  Move(slew, level, (25e-9 + ramp + 75e-9) / 2, char.STATIC)]
+    wave = run_static(moves, tmp_path_factory.mktemp("static_hold"))
+    return {case: [(move, index) for index, move in enumerate(moves) if (move.slew, move.level) == case]
+            for case in HOLD_CASES}, wave
+
+
+@pytest.mark.parametrize("slew, level", HOLD_CASES, ids=lambda value: f"{value:g}")
+def test_static_hold_is_met_at_the_figure_and_missed_short_of_it(slew, level, static_holds):
+    """The hold of A lasts from PC's threshold to the end of PC's fall. A
+    move at that time leaves the outputs as taken; a move 30% earlier lands
+    while PC is high or falling and flips them."""
+    found, wave = static_holds
+    (staying, first), (at_figure, second), (short, third), _ = found[(slew, level)]
+    assert staying.time is None and stands(wave, first, staying)
+    assert stands(wave, second, at_figure)
+    assert not stands(wave, third, short)
+
+    ramp = slew / 0.6
+    assert 25e-9 + ramp <= short.time <= 75e-9 + ramp
+
+
+@pytest.mark.parametrize("slew, level", HOLD_CASES, ids=lambda value: f"{value:g}")
+def test_a_move_while_pc_is_high_corrupts_the_outputs_at_once(slew, level, static_holds):
+    """The circuit review found the outputs corrupted within 0.5 ns of A
+    falling while PC was high. The transistors follow A at once, on both
+    edges, here a fast edge of a static driver."""
+    found, wave = static_holds
+    _, _, _, (halfway, index) = found[(slew, level)]
+    delay = corrupted_after(wave, index, halfway)
+    print(f"slew {slew * 1e9:g} ns, A {'falls' if level else 'rises'} at {halfway.time * 1e9:.2f} ns: "
+          f"outputs cross {delay * 1e12:.0f} ps later")
+    assert delay is not None and 0 < delay < REVIEW
+    assert not stands(wave, index, halfway)
+
+
+def test_a_move_at_the_figure_is_no_corruption_by_the_same_measure(static_holds):
+    found, wave = static_holds
+    for slew, level in HOLD_CASES:
+        _, (at_figure, index), _, _ = found[(slew, level)]
+        assert corrupted_after(wave, index, at_figure) is None
+
+
+# Setup of A at one point, since signoff simulates no constraint under own vectors
+
+@pytest.fixture(scope="module")
+def static_setups(tmp_path_factory):
+    corner = char.corner("tt_025C_1v80")
+    cell = cells.cell(CONVERTER)
+    netlist = char.read_netlist(EXTRACTED / f"{CONVERTER}.spice", cell)
+    folder = tmp_path_factory.mktemp("static_setup")
+    sweeps = {}
+    runs = char.race_runs(cell, corner, slews=(15e-9,), kinds=("flip",))
+    for run, wave in char.session(cell, corner, netlist, runs, folder / "sweep"):
+        char.record_race(cell, wave, run, corner.vdd, sweeps)
+    states = char.constraint_figures(cell, corner, netlist, folder, sweeps)[("flip", "A", 0)]
+    return {level: char.largest(char.at_level(states, "A", level))[1] for level in (1, 0)}
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_static_setup_is_met_just_past_it_and_missed_well_short_of_it(level, static_setups, tmp_path):
+    """A flips from the level taken in the first period to the other one,
+    its edge centred that long before PC's threshold on the second rise."""
+    setup, ramp = static_setups[level], 15e-9 / 0.6
+    middle = pc_middle(ramp, RISE)
+    times = [100e-9, middle - setup - margin(abs(setup), *JUST_PAST), middle - setup + margin(abs(setup), *WELL_SHORT)]
+    moves = [Move(15e-9, 1 - level, time) for time in times]
+    wave = run_static(moves, tmp_path)
+
+    results = []
+    for index, move in enumerate(moves):
+        high, low = pins(index, level)
+        difference = char.Wave(wave.time, {"d": [a - b for a, b in zip(wave[high], wave[low])]})
+        right = char.at(difference, "d", END) >= char.SWING * VDD
+        results.append((right, char.crossing(difference, "d", char.SPLIT * VDD, True, RISE, END)))
+    (right, reference), *others = results
+    assert right and reference is not None
+    allowed = char.PUSH_OUT * (reference - middle)
+    met = [right and split is not None and split - reference <= allowed for right, split in others]
+    print(f"setup of A {'rising' if level else 'falling'} {setup * 1e9:.3f} ns: met {met}")
+    assert met == [True, False]

@@ -219,3 +219,40 @@ def test_opensta_check_sees_a_broken_table(tmp_path):
     text = liberty.library_text(case_cells()).replace('cell_fall ("eladia_delay_4x3")', 'cell_fall ("eladia_delay_9x9")', 1)
     code, output = opensta(tmp_path, text)
     assert complaints(output), output
+
+
+# ----------------------------------------------------------------------
+# Static input
+# ----------------------------------------------------------------------
+
+def converter():
+    return json.loads((CASES / "cmos2ad_figures.json").read_text())[0]
+
+
+def test_converter_stores_its_static_input_with_a_hold_to_the_end_of_the_pc_fall():
+    cell = cell_group(liberty.library_text([converter()]), "el_cmos2ad_1")
+    assert cell.first("ff").attributes == {"clocked_on": "PC", "next_state": "A"}
+    assert [pin.name for pin in cell.all("pin")] == ["A", "PC", "Y", "Y_N"]
+    assert float(cell.first("pin", "A").attributes["capacitance"]) == 0.0021
+    assert arc(cell, "A", "hold_rising").first("rise_constraint").numbers("values") == [50.25, 51.25, 55.0, 62.5]
+    assert arc(cell, "A", "hold_rising").first("fall_constraint").numbers("values") == [50.25, 51.25, 55.0, 62.5]
+    assert arc(cell, "A", "setup_rising").first("fall_constraint").numbers("values") == [0.08, -0.3, -1.9, -7.3]
+    assert cell.first("pin", "Y").attributes["function"] == "IQ & PC"
+
+
+def test_converter_with_a_complement_constraint_fails():
+    given = converter()
+    given["constraints"]["A_N"] = given["constraints"]["A"]
+    with pytest.raises(liberty.FiguresError, match="no input rails"):
+        liberty.cell_text(given)
+    given = converter()
+    given["capacitance"]["A_N"] = 0.0021
+    with pytest.raises(liberty.FiguresError, match="no inputs"):
+        liberty.cell_text(given)
+
+
+def test_opensta_reads_the_converter_without_warnings(tmp_path):
+    code, output = opensta(tmp_path, liberty.library_text(case_cells() + [converter()]))
+    assert code == 0, output
+    assert complaints(output) == []
+    assert "CELLS 3" in output

@@ -252,3 +252,169 @@ def test_model_of_a_cell_missing_from_the_liberty_fails(tmp_path):
 def test_static_cell_takes_no_timing():
     with pytest.raises(verilog.ModelError, match="no PC"):
         verilog.model("el_ad2cmos_1", {"rise": {}, "fall": {}, "setup": {}, "hold": {}})
+
+
+# ----------------------------------------------------------------------
+# Static input: el_cmos2ad_1 ahead of three buffers
+# ----------------------------------------------------------------------
+
+VALUES = [1, 0, 0, 1, 1, 0, 1]
+MOVED  = 30       # ns after PC rises, a move of A while PC is high
+
+
+def converter_library(tmp_path):
+    figures = json.loads((CASES / "model_figures.json").read_text())[:1]
+    figures += json.loads((CASES / "cmos2ad_figures.json").read_text())
+    return liberty.write_library(tmp_path / "eladia__tt_025C_1v80.lib", figures)
+
+
+def converter_models(tmp_path):
+    return verilog.write_models(converter_library(tmp_path), tmp_path / "views", ["el_cmos2ad_1", "el_ecrl_buf_1"])
+
+
+def converter_bench(values, late=None):
+    """A takes values[cycle] in the wait before each cycle, and in cycle late moves to the other level while PC is high."""
+    driver, now = [], 0
+    changes = [(START + cycle * PERIOD - 20, value) for cycle, value in enumerate(values)]
+    if late is not None:
+        changes.append((START + late * PERIOD + MOVED, 1 - values[late]))
+    for time, value in sorted(changes):
+        driver.append(f"        #{time - now} a = 1'b{value};")
+        now = time
+
+    looks = []
+    for cycle, value in enumerate(values):
+        for stage in range(4):
+            rise = START + cycle * PERIOD + stage * QUARTER
+            looks += [(rise + 20, stage, value, 1 - value), (rise + 2 * QUARTER + 20, stage, 0, 0)]
+        if cycle == late:
+            looks.append((START + cycle * PERIOD + MOVED + 10, 0, "x", "x"))
+    looks.sort()
+    checker, now = [], 0
+    for time, stage, want, want_n in looks:
+        checker.append(f"        #{time - now} look({stage}, 1'b{want}, 1'b{want_n});")
+        now = time
+
+    return "\n".join([
+        "`timescale 1ns/1ps",
+        "module converter_bench;",
+        "    reg  [3:0] pc;",
+        "    reg        a;",
+        "    wire [4:1] y, y_n;",
+        "    integer    looks = 0, errors = 0;",
+        "",
+        "    el_cmos2ad_1 head (.A(a), .PC(pc[0]), .Y(y[1]), .Y_N(y_n[1]));",
+        "",
+        "    genvar k;",
+        "    generate for (k = 1; k < 4; k = k + 1) begin : stage",
+        "        el_ecrl_buf_1 dut (.A(y[k]), .A_N(y_n[k]), .PC(pc[k]), .Y(y[k + 1]), .Y_N(y_n[k + 1]));",
+        "    end endgenerate",
+        "",
+        "    generate for (k = 0; k < 4; k = k + 1) begin : phase",
+        "        initial begin",
+        "            pc[k] = 1'b0;",
+        f"            #({START} + k * {QUARTER});",
+        f"            forever begin pc[k] = 1'b1; #{2 * QUARTER}; pc[k] = 1'b0; #{2 * QUARTER}; end",
+        "        end",
+        "    end endgenerate",
+        "",
+        "    task look(input integer stage, input want, input want_n);",
+        "        begin",
+        "            looks = looks + 1;",
+        "            if (y[stage + 1] !== want || y_n[stage + 1] !== want_n) begin",
+        "                $display(\"MISMATCH stage %0d at %0d ns: Y %b Y_N %b, wanted %b %b\",",
+        "                         stage, $time, y[stage + 1], y_n[stage + 1], want, want_n);",
+        "                errors = errors + 1;",
+        "            end",
+        "            else if (want === 1'bx)",
+        "                $display(\"X stage %0d at %0d ns\", stage, $time);",
+        "        end",
+        "    endtask",
+        "",
+        "    initial begin",
+        "        a = 1'b0;",
+        *driver,
+        "    end",
+        "",
+        "    initial begin",
+        *checker,
+        "        $display(\"DONE %0d looks, %0d errors\", looks, errors);",
+        "        $finish;",
+        "    end",
+        "endmodule",
+        ""])
+
+
+def run_converter(tmp_path, models, late=None):
+    bench = tmp_path / "converter_bench.v"
+    bench.write_text(converter_bench(VALUES, late))
+    output = compile_and_run(tmp_path, [*models, bench], "converter_bench")
+    done = re.search(r"^DONE (\d+) looks, (\d+) errors$", output, re.M)
+    assert done, output
+    assert int(done[1]) == 8 * len(VALUES) + (late is not None)
+    return output, int(done[2])
+
+
+def test_converter_passes_a_static_input_through_the_four_phases(tmp_path):
+    output, errors = run_converter(tmp_path, converter_models(tmp_path))
+    assert errors == 0, output
+    assert "MISMATCH" not in output and "X stage" not in output
+
+
+def test_a_static_input_moving_while_pc_is_high_gives_x(tmp_path):
+    """A moves 30 ns into PC's high part. The converter's outputs read x for
+    the rest of it, and the buffer behind, which took the pair as PC rose,
+    holds that value while the pair is x."""
+    late = 3
+    output, errors = run_converter(tmp_path, converter_models(tmp_path), late)
+    assert errors == 0, output
+    moved = START + late * PERIOD + MOVED + 10
+    assert re.search(rf"^X stage 0 at {moved} ns$", output, re.M), output
+
+
+def test_a_converter_that_holds_through_a_move_fails_the_bench(tmp_path):
+    models = converter_models(tmp_path)
+    text = models[0].read_text()
+    broken = text.replace("    always @(A)\n        if (PC !== 1'b0)\n            state <= 1'bx;\n", "")
+    assert broken != text
+    models[0].write_text(broken)
+    output, errors = run_converter(tmp_path, models, late=3)
+    assert errors == 1 and "MISMATCH stage 0" in output
+
+
+def test_a_converter_that_follows_its_input_fails_the_clean_bench_only_when_late(tmp_path):
+    """The transparent model of the ECRL gates on a static input: right in the
+    four-phase order, and a level in place of x after a late move."""
+    models = converter_models(tmp_path)
+    transparent = verilog.model("el_ecrl_buf_1").replace("el_ecrl_buf_1", "el_cmos2ad_1") \
+        .replace("A or A_N or PC", "A or PC") \
+        .replace("((A === 1'b1 && A_N === 1'b0) || (A === 1'b0 && A_N === 1'b1))", "(A === 1'b1 || A === 1'b0)") \
+        .replace("(A, A_N, PC, Y, Y_N", "(A, PC, Y, Y_N").replace("input  A, A_N, PC;", "input  A, PC;")
+    models[0].write_text(transparent)
+    assert run_converter(tmp_path, models)[1] == 0
+    output, errors = run_converter(tmp_path, models, late=3)
+    assert errors > 0 and "MISMATCH stage 0" in output
+
+
+def test_converter_specify_holds_to_the_end_of_the_pc_fall_with_a_notifier(tmp_path):
+    model = converter_models(tmp_path)[0]
+    text = model.read_text()
+    assert "$setuphold(posedge PC, A, 0.08, 62.5, notifier);" in text
+    assert "always @(notifier)" in text and "reg notifier;" in text
+    assert "(PC => Y)   = (1.5, 5.6);" in text
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: Icarus Verilog parses $setuphold and runs no timing check, "
+                                       "so the notifier never sets x")
+def test_a_setup_violation_sets_x_through_the_notifier(tmp_path):
+    """A moves 20 ps before PC rises, inside the setup of the typical corner,
+    and PC's rise should then store x."""
+    model = converter_models(tmp_path)[0]
+    bench = tmp_path / "setup_bench.v"
+    bench.write_text("\n".join([
+        "`timescale 1ns/1ps", "module setup_bench;", "    reg a = 1'b0, pc = 1'b0;", "    wire y, y_n;",
+        "    el_cmos2ad_1 dut (.A(a), .PC(pc), .Y(y), .Y_N(y_n));",
+        "    initial begin", "        #49.98 a = 1'b1;", "        #0.02 pc = 1'b1;", "        #10 $display(\"STATE %b\", dut.state);",
+        "        $finish;", "    end", "endmodule", ""]))
+    output = compile_and_run(tmp_path, [model, bench], "setup_bench")
+    assert "STATE x" in output, output
