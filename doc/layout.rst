@@ -129,7 +129,7 @@ eladia.rules reads the rules from the installed sky130A.tech. tests/test_rules.p
      - ``signoff extract`` on the committed .mag
      - build/extracted/CELL.spice
 
-The finishing step draws the rails and rail contacts, nwell, hvtp, nsdm, psdm, npc, areaid.standardc and prBoundary from the template. It turns the li1 under each signal label into a pin, and puts PC on the met1 track at y = 2.21 um with one mcon down to PC's li1. The PC wire is 0.14 um wide and only the mcon's landing pad is 0.23 um tall, so that a via on the 1.87 um track can stand beside it. The wire stops 0.17 um short of each side, because a neighbour may run on another phase, and it stops short of any other met1 of the cell by the met1 spacing. VPB is labelled on the n-well and VNB on the p-well pin layer.
+The finishing step draws the rails and rail contacts, nwell, hvtp, nsdm, psdm, npc, areaid.standardc and prBoundary from the template. It turns the li1 under each signal label into a pin, and puts PC on the met1 track at y = 2.21 um with one mcon down to PC's li1. The PC wire is 0.14 um wide and only the mcon's landing pad is 0.23 um tall, so that a via on the 1.87 um track can stand beside it. The wire stops 0.17 um short of each side, because a neighbour may run on another phase, and it stops short of any other met1 of the cell by the met1 spacing. el_ad2cmos_1 has no PC and gets no met1 besides its rails. VPB is labelled on the n-well and VNB on the p-well pin layer.
 
 Magic writes the LEF with every piece of li1 and met1 of a net in that net's pin, so a met1 wire of a signal net is part of its pin. Magic writes no cut layer, so the build adds every mcon of the cell to the LEF as an obstruction, as the kit's LEFs list theirs.
 
@@ -147,7 +147,15 @@ lclayout 0.0.18 found no layout for either central cell, so both are drawn by el
 
 tests/test_lclayout.py keeps the first case as an expected failure with a 50-iteration limit, and signoff/pending lists it. The failure counts as expected only when lclayout's log ends with "Failed to create layout", so any other error of the run fails the test.
 
+lclayout was tried first on el_cmos2ad_1 and el_ad2cmos_1, since a static inverter and a NOR latch are the kind of cell it was made for. Each run used the committed technology file with the flat placer, the dijkstra router and 50 routing iterations, as the build calls it. The flat placer offered one placement for each cell, and for each the router stopped with "Failed to route: reached maximum iterations (50)" and lclayout with "Failed to create layout". A further run of each cell with 1000 iterations ended in the same way. Neither cell got a GDS, so the finishing step, Magic and the drawn checks never saw an lclayout layout of them, and the faults listed above could not show. Both cells are therefore drawn by eladia/layout/ecrl.py. tests/test_lclayout.py keeps both runs as expected failures on the same terms as the buffer's. In the 1000-iteration run the placer put MNI of el_cmos2ad_1 the other way round from the four other runs of the flat placer on that cell, so its placement is not repeatable either.
+
 eladia/layout/ecrl.py draws each cell from a plan checked against the cell table. The n row lies at y = 0.235 um to 0.655 um and the p row at y = 2.065 um to 2.485 um. The band between them holds a row of n gate contacts at y = 0.845 um, a row of p gate contacts at y = 1.345 um and one li1 track. The p row runs Y_N, MP2, PC, MP1, Y from left to right, opposite to the outputs of the n row, so that each pull-up's gate contact lies beside the output column that drives it. Y climbs the left edge to the MP2 contact and crosses to its p contact over the li1 track. Y_N climbs a column at the right to the MP1 contact and crosses back to its p contact at the left on one met1 wire along the 1.87 um track. Before it writes a layout the generator checks its nets for shorts and opens and its diffusion, poly, li1 and met1 for their distance from the cell sides.
+
+A row of a plan may hold several diffusion islands. Two contacts side by side part one island from the next, and the plan check holds them the diffusion spacing of difftap.3 (0.27 um) apart. A VGND contact of the n row and a VPWR contact of the p row each run straight onto their rail. A strap is a poly wire one gate length wide that joins gates of one net, so that one gate contact serves them all. The plan check asks for exactly one gate contact among the gates that straps join, and after drawing the generator checks that each piece of poly carries one gate net to a contact on that net.
+
+el_cmos2ad_1 is el_ecrl_buf_1 with a static inverter on islands of its own to the right. MNI and MPI share one gate column, which holds A's only gate contact. MN2's gate runs under Y_N on a strap at the height of the n gate contacts to that column. A_N is shut in by Y and Y_N as in the buffer, so it reaches the inverter's A_N column on a met1 wire along the 1.19 um track, which the LEF lists as an obstruction. The inverter stands 0.27 um clear of Y_N's column and A's li1 reaches to the right, so that the mcons of Y_N and A land clear of that wire's landing pad.
+
+el_ad2cmos_1 puts the two NOR gates on gate columns A_N, QB, Q and A, each column one strap from an n gate to the p gate above it, and the output inverter on a fifth column. The n row is one island. The p row parts between the NOR gates, where Q and QB have their p contacts. Q runs out at the height of the n gate contacts to the Q gate and over the band track to its p contact. QB enters between those two runs to the QB gate of the first NOR, so the latch closes on li1 alone. QB then runs along the band track over the A column to the inverter's gate. The cell has no met1 but its rails.
 
 The plans are drawn for pin access. The sky130hd platform routes met1 on a 0.34 um grid, and two mcon landing pads side by side need 0.37 um between centres, so pins on neighbouring tracks block each other at one height. Every input and output column therefore reaches both the 0.85 um and the 1.19 um track. The tracks each pin reaches with an mcon whose landing pad clears the cell's other met1 are listed below, read from the committed LEFs by tests/test_route.py.
 
@@ -182,17 +190,39 @@ The plans are drawn for pin access. The sky130hd platform routes met1 on a 0.34 
      - Y_N
      - 0.51, 0.85, 1.19
      - wire on the 1.87 um track
-   * - both
+   * - el_cmos2ad_1
+     - A
+     - 0.85, 1.19
+     - none
+   * - el_cmos2ad_1
+     - Y
+     - 0.51, 0.85, 1.19, 1.53
+     - none
+   * - el_cmos2ad_1
+     - Y_N
+     - 0.51, 0.85
+     - wire on the 1.87 um track
+   * - el_ad2cmos_1
+     - A, A_N
+     - 0.85, 1.19
+     - none
+   * - el_ad2cmos_1
+     - Y
+     - 0.51, 0.85, 1.19, 1.53, 1.87, 2.21
+     - none
+   * - all but el_ad2cmos_1
      - PC
      - none
      - wire on the 2.21 um track
 
-tests/test_route.py also places each laid-out cell in two rows with sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__tapvpwrvgnd_1 on both sides. Each row holds the cell as drawn and mirrored, and the second row is flipped, so all four orientations meet hd neighbours. Every pin of every copy carries a net to another copy or to an hd cell. OpenROAD then runs global and detailed routing on met1 to met4 with one thread and seed 1, and the test fails on any DRT-0085 or DRT-0087, on any violation left after detailed routing and on any net left without a wire. The same test on the LEFs of the first landing stopped with DRT-0087 for every copy and DRT-0085.
+Y_N of el_cmos2ad_1 loses the 1.19 um track to the A_N wire, which crosses its column there.
+
+tests/test_route.py also places each laid-out cell in two rows with sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__tapvpwrvgnd_1 on both sides. Each row holds the cell as drawn and mirrored, and the second row is flipped, so all four orientations meet hd neighbours. Each copy takes each input from the copy before it where that copy has the matching output, and from an hd cell otherwise. Outputs that no copy takes drive hd inputs, so every pin of every copy carries a net to another copy or to an hd cell. OpenROAD then runs global and detailed routing on met1 to met4 with one thread and seed 1, and the test fails on any DRT-0085 or DRT-0087, on any violation left after detailed routing and on any net left without a wire. The same test on the LEFs of the first landing stopped with DRT-0087 for every copy and DRT-0085. On the LEFs committed with the interface cells the test passes for all four laid-out cells, with no violation left after detailed routing and every net wired.
 
 5. Cell widths
 ==============
 
-The widths below come from the lef size items of ``signoff run signoff/eladia.toml --only drawn`` on the layouts drawn for pin access. The widths did not change from the first landing. The kit's widths are those of its installed LEF.
+The widths below come from the lef size items of ``signoff run signoff/eladia.toml --only drawn`` on the layouts drawn for pin access, and the areas from its lvs figures. That run on the views committed with the interface cells measured all four cells, and the widths of the ECRL cells did not change from the first landing. The kit's widths are those of its installed LEF.
 
 .. list-table::
    :header-rows: 1
@@ -215,5 +245,22 @@ The widths below come from the lef size items of ``signoff run signoff/eladia.to
      - 7.5072
      - sky130_fd_sc_hd__nand2_1
      - 3
+   * - el_cmos2ad_1
+     - 6
+     - 2.76
+     - 7.5072
+     - sky130_fd_sc_hd__buf_1
+     - 3
+   * - el_ad2cmos_1
+     - 8
+     - 3.68
+     - 10.0096
+     - sky130_fd_sc_hd__buf_1
+     - 3
 
-Both cells are wider than the kit's. A dual-rail ECRL gate has twice the gate inputs of its static counterpart, and each gate net needs its own poly pad at a 0.48 um pitch.
+Every cell is wider than the kit cell it is compared with. A dual-rail ECRL gate has twice the gate inputs of its static counterpart, and each gate net needs its own poly pad at a 0.48 um pitch.
+
+The widths of the interface cells are set as follows.
+
+* el_cmos2ad_1 takes the four sites of el_ecrl_buf_1 for its pair. The inverter's islands stand at least 0.27 um from the pair's, and its A_N column stands 0.27 um clear of Y_N's column so that Y_N keeps a second track beside the landing pad of the A_N wire. The inverter's diffusion then ends 2.545 um from the left side, and with the kit's 0.135 um clearance the cell needs 2.68 um, or six sites.
+* el_ad2cmos_1 has five gate columns and six contact columns in its n row, which at the 0.215 um from a contact to a gate would end its diffusion 2.57 um from the left side. Parting the p row between the NOR gates holds the QB and Q columns 0.95 um apart instead of 0.43 um. The A pin column and QB's run down to the inverter's gate contact stand between the A column and the inverter's column, which holds those two columns 0.575 um apart instead of 0.43 um. Y's column stands 0.17 um clear of that run, which puts Y's contacts 0.23 um from the inverter's gate. The diffusion then ends 3.25 um from the left side, the cell needs 3.385 um with the kit's clearance, and eight sites leave 0.295 um spare at the right.

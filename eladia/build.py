@@ -230,8 +230,9 @@ def build_cell(name, build=ROOT / "build", schematic=None, log=print):
     try:
         log(f"{cell.name}: schematic")
         cdl, placer = write_schematic(cell, work, schematic)
-        # lclayout 0.0.18 found no clean layout for the ECRL cells, so
-        # every cell with a drawing plan is drawn by the project's generator
+        # lclayout 0.0.18 found no clean layout for the ECRL cells or the
+        # interface cells, so every cell with a drawing plan is drawn by the
+        # project's generator
         if cell.name in ecrl.PLANS:
             log(f"{cell.name}: drawing")
             raw = draw(cell, work)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_ecrl.py   Raw ECRL layouts drawn by eladia.layout.ecrl
+# test_ecrl.py   Raw layouts drawn by eladia.layout.ecrl
 # ----------------------------------------------------------------------
 
 import dataclasses
@@ -57,7 +57,6 @@ def test_every_signal_port_is_labelled_on_li1(name, tmp_path):
     layout, top = read_drawn(name, tmp_path)
     li1 = region(layout, top, ecrl.LI1)
     found = labels(layout, top)
-    assert "PC" in found
     for port in cells.cell(name).ports:
         assert port in found, f"no label {port}"
         for point in found[port]:
@@ -102,3 +101,107 @@ def test_li1_short_is_refused():
 
 def test_every_laid_out_cell_has_a_plan():
     assert set(cells.LAID_OUT) == set(ecrl.PLANS)
+
+
+# ----------------------------------------------------------------------
+# Islands, supply contacts and straps
+# ----------------------------------------------------------------------
+
+def moved(row, name, x):
+    """A row with the contact or gate of one net or device moved to x."""
+    return tuple(dataclasses.replace(item, x=x)
+                 if getattr(item, "net", None) == name or getattr(item, "device", None) == name else item
+                 for item in row)
+
+
+def test_islands_part_at_two_contacts():
+    parts = ecrl.islands(ecrl.AD2CMOS_1.pfets)
+    assert [(part[0].net, part[-1].net) for part in parts] == [("VPWR", "Q"), ("QB", "Y")]
+    assert len(ecrl.islands(ecrl.BUF_1.pfets)) == 1
+
+
+@pytest.mark.parametrize("x, refused", [(1.675, False), (1.670, True)])
+def test_islands_keep_the_diffusion_spacing(x, refused):
+    cell = cells.cell("el_ad2cmos_1")
+    plan = dataclasses.replace(ecrl.AD2CMOS_1, pfets=moved(ecrl.AD2CMOS_1.pfets, "QB", x))
+    if refused:
+        with pytest.raises(ecrl.DrawError, match="islands"):
+            ecrl.check_plan(cell, plan)
+    else:
+        ecrl.check_plan(cell, plan)
+
+
+def test_each_island_is_drawn_apart(tmp_path):
+    layout, top = read_drawn("el_cmos2ad_1", tmp_path)
+    diffusion = region(layout, top, ecrl.DIFF)
+    assert diffusion.count() == 4
+
+
+def test_supply_contacts_reach_their_rails(tmp_path):
+    layout, top = read_drawn("el_ad2cmos_1", tmp_path)
+    li1 = region(layout, top, ecrl.LI1)
+    for x, y in ((0.295, -0.085), (2.60, -0.085), (0.295, 2.805), (2.60, 2.805)):
+        probe = db.Region(db.Box(ecrl.um(x) - 1, ecrl.um(y), ecrl.um(x) + 1, ecrl.um(y) + 1))
+        assert not li1.interacting(probe).is_empty(), f"no li1 at the rail above ({x}, {y})"
+
+
+def test_strap_across_gate_nets_is_refused():
+    cell = cells.cell("el_ad2cmos_1")
+    wrong = ecrl.Strap(("MN1", "MP2"), ((0.51, ecrl.N_TOP), (0.51, ecrl.P_FOOT)))
+    plan = dataclasses.replace(ecrl.AD2CMOS_1, straps=ecrl.AD2CMOS_1.straps + (wrong,))
+    with pytest.raises(ecrl.DrawError, match="gate nets"):
+        ecrl.check_plan(cell, plan)
+
+
+def test_strapped_gates_need_exactly_one_contact():
+    cell = cells.cell("el_ad2cmos_1")
+    twice = dataclasses.replace(ecrl.AD2CMOS_1,
+                                pads=ecrl.AD2CMOS_1.pads + (ecrl.Pad("MP1", 0.34, ecrl.UPPER),))
+    with pytest.raises(ecrl.DrawError, match="one needed"):
+        ecrl.check_plan(cell, twice)
+    none = dataclasses.replace(ecrl.AD2CMOS_1, pads=ecrl.AD2CMOS_1.pads[1:])
+    with pytest.raises(ecrl.DrawError, match="one needed"):
+        ecrl.check_plan(cell, none)
+
+
+def test_strap_to_an_unknown_device_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    stray = ecrl.Strap(("MN2", "MN9"), ((0.99, ecrl.N_TOP), (0.99, ecrl.UNDER)))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=ecrl.CMOS2AD_1.straps + (stray,))
+    with pytest.raises(ecrl.DrawError, match="no devices"):
+        ecrl.check_plan(cell, plan)
+
+
+def test_drawn_poly_joining_two_gate_nets_is_refused():
+    # Carried left from MN2 to MN1's contact, the strap joins A to A_N
+    cell = cells.cell("el_cmos2ad_1")
+    spur = ecrl.Strap(("MN2",), ((0.51, ecrl.UNDER), (0.99, ecrl.UNDER)))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=ecrl.CMOS2AD_1.straps + (spur,))
+    ecrl.check_plan(cell, plan)
+    with pytest.raises(ecrl.DrawError, match="poly joins the gate nets"):
+        ecrl.render(cell, plan)
+
+
+def test_drawn_poly_missing_its_contact_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    column, strap = ecrl.CMOS2AD_1.straps
+    short = ecrl.Strap(strap.devices, strap.points[:2])
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=(column, short))
+    with pytest.raises(ecrl.DrawError, match="reaches contacts on no net"):
+        ecrl.render(cell, plan)
+
+
+def test_strap_off_the_grid_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    column, strap = ecrl.CMOS2AD_1.straps
+    bent = ecrl.Strap(strap.devices, ((0.99, ecrl.N_TOP), (2.205, ecrl.UNDER)))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=(column, bent))
+    with pytest.raises(ecrl.DrawError, match="off the grid"):
+        ecrl.render(cell, plan)
+
+
+def test_internal_net_split_without_its_link_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, links=())
+    with pytest.raises(ecrl.DrawError, match="A_N lies on 2 separate li1 pieces"):
+        ecrl.render(cell, plan)

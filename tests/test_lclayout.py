@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_lclayout.py   lclayout on the central ECRL cell
+# test_lclayout.py   lclayout on the cells it was tried on
 # ----------------------------------------------------------------------
 
 import pytest
@@ -20,19 +20,32 @@ def log_lines(work):
     return log.read_text(errors="replace").strip().splitlines()
 
 
+def lay_out(name, work):
+    cell = cells.cell(name)
+    placer = work / f"{name}.placer.sp"
+    placer.write_text(netlist.placer_netlist(cell))
+    try:
+        return build.place_and_route(cell, placer, work)
+    except build.BuildError as error:
+        # Any failure but the routing one is a fault of the flow
+        assert log_lines(work)[-1:] == [NO_ROUTE], error
+        raise RoutingFailed(str(error)) from error
+
+
 @pytest.mark.xfail(strict=True, raises=RoutingFailed,
                    reason="listed miss: lclayout 0.0.18 finds no route for the "
                           "cross-coupled pair (signoff/pending plan:lclayout:ecrl)")
 def test_lclayout_lays_out_the_buffer(tmp_path):
-    cell = cells.cell("el_ecrl_buf_1")
-    placer = tmp_path / "el_ecrl_buf_1.placer.sp"
-    placer.write_text(netlist.placer_netlist(cell))
-    try:
-        gds = build.place_and_route(cell, placer, tmp_path)
-    except build.BuildError as error:
-        # Any failure but the routing one is a fault of the flow
-        assert log_lines(tmp_path)[-1:] == [NO_ROUTE], error
-        raise RoutingFailed(str(error)) from error
+    gds = lay_out("el_ecrl_buf_1", tmp_path)
+    assert gds.stat().st_size > 0
+
+
+@pytest.mark.xfail(strict=True, raises=RoutingFailed,
+                   reason="listed miss: lclayout 0.0.18 routes no placement of the "
+                          "interface cells in 50 iterations (signoff/pending plan:lclayout:interface)")
+@pytest.mark.parametrize("name", ["el_cmos2ad_1", "el_ad2cmos_1"])
+def test_lclayout_lays_out_the_interface_cells(name, tmp_path):
+    gds = lay_out(name, tmp_path)
     assert gds.stat().st_size > 0
 
 

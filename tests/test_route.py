@@ -32,6 +32,14 @@ ROWS = (
 
 PAIR_DRIVERS = {"": "Y", "_N": "Y_N"}
 
+# hd inputs, by index of the hd cell, given to outputs that no copy takes
+OUTPUT_LOADS = ((5, "A"), (4, "A"), (4, "B"), (1, "B"), (2, "A"), (3, "A"), (0, "A"), (1, "A"))
+
+# hd inputs left over and the hd cell that drives each; the first output
+# load is always taken
+HD_LOADS = (((4, "B"), 2), ((1, "A"), 2), ((0, "A"), 3), ((1, "B"), 3),
+            ((2, "A"), 4), ((3, "A"), 5), ((4, "A"), 3))
+
 
 # ----------------------------------------------------------------------
 # Test row
@@ -70,29 +78,35 @@ def row_netlist(cell):
             x += size
     die = round(x / SITE) * SITE
 
-    # Each copy takes its inputs from the copy before it, the first from
-    # hd cells, and the last drives hd cells, so every pin carries a net.
+    # Each copy takes each input from the copy before it where that copy
+    # has the matching output, and from hd cells otherwise. Outputs that no
+    # copy takes drive hd inputs, and the hd inputs left over take hd
+    # outputs, so every pin of every copy carries a net.
     pins = {name: {} for name, _ in instances}
-    true_rails = [rail for rail in cell.inputs if not rail.endswith("_N")]
+
+    def connect(driver, output, load, pin):
+        pins[driver][output] = pins[load][pin] = f"n_{driver}_{output}"
+
     for index, dut in enumerate(eladia):
-        for rail in true_rails:
-            for suffix, output in PAIR_DRIVERS.items():
-                if index == 0:
-                    driver = hd[0][0] if suffix == "" else hd[1][0]
-                    net = f"n_{driver}_Y"
-                    pins[driver]["Y"] = net
-                else:
-                    net = f"n_{eladia[index - 1]}_{output}"
-                    pins[eladia[index - 1]][output] = net
-                pins[dut][rail + suffix] = net
-        pins[dut]["PC"] = f"pc{index % 2}"
-    last = eladia[-1]
-    pins[last]["Y"] = pins[hd[5][0]]["A"] = f"n_{last}_Y"
-    pins[last]["Y_N"] = pins[hd[4][0]]["A"] = f"n_{last}_Y_N"
-    pins[hd[2][0]]["Y"] = pins[hd[4][0]]["B"] = pins[hd[1][0]]["A"] = "n_hd2_Y"
-    pins[hd[3][0]]["Y"] = pins[hd[0][0]]["A"] = pins[hd[1][0]]["B"] = "n_hd3_Y"
-    pins[hd[4][0]]["Y"] = pins[hd[2][0]]["A"] = "n_hd4_Y"
-    pins[hd[5][0]]["Y"] = pins[hd[3][0]]["A"] = "n_hd5_Y"
+        for rail in cell.inputs:
+            suffix = "_N" if rail.endswith("_N") else ""
+            output = PAIR_DRIVERS[suffix]
+            if index and output in cell.outputs:
+                connect(eladia[index - 1], output, dut, rail)
+            else:
+                connect(hd[0][0] if suffix == "" else hd[1][0], "Y", dut, rail)
+        if "PC" in cell.ports:
+            pins[dut]["PC"] = f"pc{index % 2}"
+
+    idle = [(eladia[-1], output) for output in cell.outputs]
+    idle += [(dut, output) for dut in eladia[:-1] for output in cell.outputs if output not in pins[dut]]
+    loads = iter(OUTPUT_LOADS)
+    for dut, output in idle:
+        load, pin = next(loads)
+        connect(dut, output, hd[load][0], pin)
+    for (load, pin), driver in HD_LOADS:
+        if pin not in pins[hd[load][0]]:
+            connect(hd[driver][0], "Y", hd[load][0], pin)
 
     nets = sorted({net for connections in pins.values() for net in connections.values()})
     lines = ["module route_row ();"]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# ecrl.py   Raw layouts of ECRL cells drawn from plans
+# ecrl.py   Raw layouts of the drawn cells from plans
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -30,6 +30,7 @@ MET1_END       = 0.06     # met1.5
 GATE_LENGTH    = 0.15
 GATE_EXTENSION = 0.13     # poly.8
 CHANNEL        = 0.42
+DIFF_SPACE     = 0.27     # difftap.3
 
 # Clearance to the cell side that the kit's own cells keep, so that any
 # neighbour meets ours at full spacing
@@ -51,6 +52,8 @@ P_LICON    = 2.19
 LOW        = 0.845        # n gate contacts
 UPPER      = 1.345        # p gate contacts
 RAIL_LI1   = -0.085
+N_TOP      = N_BOTTOM + CHANNEL + GATE_EXTENSION    # end of an n gate
+P_FOOT     = P_BOTTOM - GATE_EXTENSION              # end of a p gate
 METAL      = 0.14         # met1.1, width of a wire between landing pads
 
 # li1 pad heights over each row of gate contacts
@@ -73,6 +76,8 @@ P_PAD  = PAD_LI1[UPPER]                   # li1 of a p gate contact
 REACH  = TRACKS[3] + CONTACT / 2          # an input column up to the 1.19 um track
 CLIMB  = TRACKS[5] + CONTACT / 2          # an output column up to the 1.87 um track
 P_MCON = SHELF + CONTACT / 2              # lowest mcon on a p contact, clear of VPWR
+N_PAD  = PAD_LI1[LOW]                     # li1 of an n gate contact
+UNDER  = LOW + CONTACT / 2                # a strap's run under the band
 
 
 class DrawError(RuntimeError):
@@ -108,6 +113,14 @@ class Pad:
 
 
 @dataclass(frozen=True)
+class Strap:
+    """Poly through its turns joining the gates of devices on one net,
+    so that one gate contact serves them all."""
+    devices: tuple
+    points:  tuple
+
+
+@dataclass(frozen=True)
 class Plan:
     sites:    int
     nfets:    tuple
@@ -116,6 +129,8 @@ class Plan:
     li1:      tuple       # (net, left, bottom, right, top)
     crossing: tuple       # (net, ((x, y) of the first mcon, turns, the second mcon))
     labels:   tuple       # (net, x, y)
+    straps:   tuple = ()
+    links:    tuple = ()  # further met1 wires, each drawn as a crossing
 
 
 def pair(y_n, y):
@@ -194,9 +209,81 @@ NAND2_1 = Plan(
             ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", 0.75, 2.21)),
 )
 
+# ----------------------------------------------------------------------
+# Interface cells
+# ----------------------------------------------------------------------
+
+def through(*columns):
+    """Straps joining an n gate and the p gate above it, (n, p, x) each."""
+    return tuple(Strap((n_gate, p_gate), ((x, N_TOP), (x, P_FOOT))) for n_gate, p_gate, x in columns)
+
+
+# The buffer's pair with a static inverter on its own islands to the right,
+# MNI and MPI on one gate column. MN2's gate runs under Y_N on a strap to
+# that column, so A has its one contact there. A_N is shut in by Y and Y_N
+# as in the buffer and reaches the inverter's A_N column on a met1 wire
+# along the 1.19 um track. The inverter stands 0.27 um clear of Y_N, and
+# A's li1 reaches right, so that the mcons of Y_N and A land clear of the
+# landing pad of that wire.
+CMOS2AD_1 = Plan(
+    sites=6,
+    nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Contact("VGND", 0.75), Gate("MN2", 0.99),
+           Contact("Y_N", 1.205), Contact("A_N", 1.99), Gate("MNI", 2.205), Contact("VGND", 2.42)),
+    pfets=pair(0.295, 1.205) + (Contact("A_N", 1.99), Gate("MPI", 2.205), Contact("VPWR", 2.42)),
+    pads=(Pad("MN1", 0.51, LOW), Pad("MNI", 2.33, LOW),
+          Pad("MP2", 0.51, UPPER), Pad("MP1", 1.55, UPPER)),
+    li1=PAIR_LI1 + bent("A_N", 0.51, 0.85) + (
+        ("Y_N", 1.12, FOOT, 1.635, KNEE),
+        column("Y_N", 1.55, FOOT, CLIMB),
+        column("A_N", 1.99, FOOT, HEAD),
+        ("A", 2.245, N_PAD[0], 2.585, P_PAD[1])),
+    crossing=crossing(1.55),
+    labels=(("A", 2.33, 1.00), ("Y", 0.17, 1.00), ("Y_N", 1.55, 1.00), ("PC", 0.75, 2.21)),
+    straps=through(("MNI", "MPI", 2.205)) + (
+        Strap(("MN2", "MNI"), ((0.99, N_TOP), (0.99, UNDER), (2.205, UNDER))),),
+    links=(("A_N", ((0.85, TRACKS[3]), (1.99, TRACKS[3]))),),
+)
+
+# Two NOR gates on shared gate columns A_N, QB, Q, A, then the output
+# inverter. The p row parts between the NOR gates, where Q and QB have
+# their p contacts. Q runs out low to the Q gate and over the top to its
+# p contact, QB crosses between them to the QB gate of the first NOR, so
+# the latch closes on li1 alone. QB reaches the inverter's gate along the
+# band track over the A column, which leaves the inverter a wide VGND
+# contact.
+AD2CMOS_1 = Plan(
+    sites=8,
+    nfets=(Contact("VGND", 0.295), Gate("MN1", 0.51), Contact("Q", 0.725), Gate("MN2", 0.94),
+           Contact("VGND", 1.415), Gate("MN4", 1.89), Contact("QB", 2.105), Gate("MN3", 2.32),
+           Contact("VGND", 2.60), Gate("MN5", 2.895), Contact("Y", 3.125)),
+    pfets=(Contact("VPWR", 0.295), Gate("MP1", 0.51), Gate("MP2", 0.94), Contact("Q", 1.155),
+           Contact("QB", 1.675), Gate("MP4", 1.89), Gate("MP3", 2.32), Contact("VPWR", 2.60),
+           Gate("MP5", 2.895), Contact("Y", 3.125)),
+    pads=(Pad("MN1", 0.34, LOW), Pad("MN4", 1.70, LOW), Pad("MN3", 2.445, LOW),
+          Pad("MP2", 1.10, UPPER), Pad("MP5", 2.785, UPPER)),
+    li1=(column("A_N", 0.34, N_PAD[0], P_PAD[1]),
+         ("Q",  0.64,  FOOT,      0.81,  TRACK[1]),
+         ("Q",  0.64,  TRACK[0],  1.24,  TRACK[1]),
+         ("Q",  1.07,  TRACK[0],  1.24,  HEAD),
+         ("Q",  0.64,  N_PAD[0],  1.785, N_PAD[1]),
+         ("QB", 1.015, P_PAD[0],  2.19,  P_PAD[1]),
+         ("QB", 1.59,  P_PAD[0],  1.76,  HEAD),
+         ("QB", 2.02,  FOOT,      2.19,  TRACK[1]),
+         ("QB", 2.02,  TRACK[0],  2.87,  TRACK[1]),
+         ("QB", 2.70,  P_PAD[0],  2.87,  TRACK[1]),
+         column("A", 2.445, N_PAD[0], P_PAD[1]),
+         column("Y", 3.125, FOOT, HEAD)),
+    crossing=(),
+    labels=(("A_N", 0.34, 1.00), ("A", 2.445, 1.00), ("Y", 3.125, 1.00)),
+    straps=through(("MN1", "MP1", 0.51), ("MN2", "MP2", 0.94), ("MN4", "MP4", 1.89),
+                   ("MN3", "MP3", 2.32), ("MN5", "MP5", 2.895)),
+)
+
 PLANS = {
     "el_ecrl_buf_1":   BUF_1,
     "el_ecrl_nand2_1": NAND2_1,
+    "el_cmos2ad_1":    CMOS2AD_1,
+    "el_ad2cmos_1":    AD2CMOS_1,
 }
 
 
@@ -227,15 +314,31 @@ def side_net(row, index, step, devices):
     return shared.pop()
 
 
+def islands(row):
+    """A row split into diffusion islands; two contacts side by side part them."""
+    parts = [[row[0]]]
+    for before, item in zip(row, row[1:]):
+        if isinstance(before, Contact) and isinstance(item, Contact):
+            parts.append([])
+        parts[-1].append(item)
+    return parts
+
+
 def check_plan(cell, plan):
     devices = {device.name: device for device in cell.devices}
     seen = []
+    reach = CONTACT / 2 + DIFF_ENCLOSURE
     for row, model in ((plan.nfets, NFET), (plan.pfets, PFET)):
         xs = [item.x for item in row]
         if xs != sorted(xs):
             raise DrawError(f"{cell.name}: a row is not in left to right order")
         if not isinstance(row[0], Contact) or not isinstance(row[-1], Contact):
             raise DrawError(f"{cell.name}: a diffusion row must end in contacts")
+        for left, right in zip(islands(row), islands(row)[1:]):
+            gap = (right[0].x - reach) - (left[-1].x + reach)
+            if gap < DIFF_SPACE - 1e-9:
+                raise DrawError(f"{cell.name}: diffusion islands at {left[-1].x} and "
+                                f"{right[0].x} um stand {gap:.3f} um apart, under {DIFF_SPACE} um")
         for index, item in enumerate(row):
             if not isinstance(item, Gate):
                 continue
@@ -249,12 +352,33 @@ def check_plan(cell, plan):
             seen.append(item.device)
     if sorted(seen) != sorted(devices):
         raise DrawError(f"{cell.name}: the plan draws {sorted(seen)}, the cell has {sorted(devices)}")
-    padded = sorted(pad.device for pad in plan.pads)
-    if padded != sorted(devices):
-        raise DrawError(f"{cell.name}: gate contacts on {padded}, one per device needed")
+    check_gate_contacts(cell, plan, devices)
     labelled = sorted(net for net, _, _ in plan.labels)
     if labelled != sorted(cell.ports):
         raise DrawError(f"{cell.name}: labels {labelled}, ports {sorted(cell.ports)}")
+
+
+def check_gate_contacts(cell, plan, devices):
+    """Each set of gates joined by straps holds one net and one gate contact."""
+    group = {name: {name} for name in devices}
+    for strap in plan.straps:
+        unknown = [name for name in strap.devices if name not in devices]
+        if unknown:
+            raise DrawError(f"{cell.name}: a strap joins {unknown}, no devices of the cell")
+        joined = set().union(*(group[name] for name in strap.devices))
+        for name in joined:
+            group[name] = joined
+    for joined in sorted({frozenset(members) for members in group.values()}, key=sorted):
+        nets = {devices[name].gate for name in joined}
+        if len(nets) != 1:
+            raise DrawError(f"{cell.name}: a strap joins the gate nets {sorted(nets)}")
+        padded = sorted(pad.device for pad in plan.pads if pad.device in joined)
+        if len(padded) != 1:
+            raise DrawError(f"{cell.name}: gates {sorted(joined)} have contacts on {padded}, "
+                            f"one needed")
+    unknown = sorted(pad.device for pad in plan.pads if pad.device not in devices)
+    if unknown:
+        raise DrawError(f"{cell.name}: gate contacts on {unknown}, no devices of the cell")
 
 
 # ----------------------------------------------------------------------
@@ -268,6 +392,8 @@ class Canvas:
         self.shapes = {}
         self.texts = []
         self.nets = []            # (net, li1 box)
+        self.gates = []           # (device, probe inside its channel)
+        self.pads = []            # (net, licon box on poly)
 
     def rect(self, layer, left, bottom, right, top, net=None):
         box = db.Box(um(left), um(bottom), um(right), um(top))
@@ -281,25 +407,28 @@ class Canvas:
         return result
 
 
-def draw_row(canvas, row, bottom, licon, grounded):
+def draw_row(canvas, row, bottom, licon, rail):
     """Diffusion, gates and contacts of one row; gate ends by device."""
     reach = CONTACT / 2 + DIFF_ENCLOSURE
     top = bottom + CHANNEL
-    canvas.rect(DIFF, row[0].x - reach, bottom, row[-1].x + reach, top)
+    for island in islands(row):
+        canvas.rect(DIFF, island[0].x - reach, bottom, island[-1].x + reach, top)
     ends = {}
     for item in row:
         if isinstance(item, Gate):
             ends[item.device] = (item.x, bottom - GATE_EXTENSION, top + GATE_EXTENSION)
             canvas.rect(POLY, item.x - GATE_LENGTH / 2, bottom - GATE_EXTENSION,
                         item.x + GATE_LENGTH / 2, top + GATE_EXTENSION)
+            canvas.gates.append((item.device, db.Box(um(item.x) - 1, um(bottom), um(item.x) + 1, um(top))))
             continue
         half = CONTACT / 2
         canvas.rect(LICON1, item.x - half, licon, item.x + half, licon + CONTACT)
 
-        # A ground contact drops straight onto the rail
-        if grounded and item.net == "VGND":
-            canvas.rect(LI1, item.x - half - LI1_END, RAIL_LI1,
-                        item.x + half + LI1_END, licon + CONTACT, item.net)
+        # A supply contact runs straight onto its rail
+        net, edge = rail
+        if item.net == net:
+            canvas.rect(LI1, item.x - half - LI1_END, min(edge, licon),
+                        item.x + half + LI1_END, max(edge, licon + CONTACT), item.net)
         else:
             canvas.rect(LI1, item.x - half, licon - LI1_END,
                         item.x + half, licon + CONTACT + LI1_END, item.net)
@@ -324,6 +453,17 @@ def draw_pad(canvas, pad, end, net):
 
     bottom, ceiling = PAD_LI1[pad.level]
     canvas.rect(LI1, pad.x - half, bottom, pad.x + half, ceiling, net)
+    canvas.pads.append((net, db.Box(um(pad.x - half), um(pad.level), um(pad.x + half), um(top))))
+
+
+def draw_strap(canvas, strap):
+    """Poly one gate length wide through the strap's turns."""
+    half = GATE_LENGTH / 2
+    for (x0, y0), (x1, y1) in zip(strap.points, strap.points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise DrawError(f"the strap of {', '.join(strap.devices)} turns off the grid at ({x1}, {y1})")
+        canvas.rect(POLY, min(x0, x1) - half, min(y0, y1) - half,
+                    max(x0, x1) + half, max(y0, y1) + half)
 
 
 def draw_crossing(canvas, crossing):
@@ -346,20 +486,25 @@ def render(cell, plan):
     devices = {device.name: device for device in cell.devices}
     canvas = Canvas(plan.sites * SITE)
 
-    ends = draw_row(canvas, plan.nfets, N_BOTTOM, N_LICON, True)
-    ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, False))
+    ends = draw_row(canvas, plan.nfets, N_BOTTOM, N_LICON, ("VGND", RAIL_LI1))
+    ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, ("VPWR", HEIGHT - RAIL_LI1)))
     for pad in plan.pads:
         draw_pad(canvas, pad, ends[pad.device], devices[pad.device].gate)
+    for strap in plan.straps:
+        draw_strap(canvas, strap)
     for net, left, bottom, right, top in plan.li1:
         canvas.rect(LI1, left, bottom, right, top, net)
     if plan.crossing:
         draw_crossing(canvas, plan.crossing)
+    for link in plan.links:
+        draw_crossing(canvas, link)
     for net, x, y in plan.labels:
         canvas.texts.append((net, x, y))
         canvas.nets.append((net, db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1)))
 
     check_sides(cell.name, canvas)
     check_nets(cell.name, canvas)
+    check_gates(cell, canvas)
     return canvas
 
 
@@ -413,8 +558,33 @@ def check_nets(name, canvas):
                 raise DrawError(f"{name}: li1 shorts {owner[group]} to {net}")
             groups.setdefault(net, set()).add(group)
     for net, found in sorted(groups.items()):
-        if net != "VGND" and len(found) != 1:
+        if net not in ("VGND", "VPWR") and len(found) != 1:
             raise DrawError(f"{name}: net {net} lies on {len(found)} separate li1 pieces")
+
+
+def check_gates(cell, canvas):
+    """Each piece of poly carries one gate net to a contact on that net."""
+    devices = {device.name: device for device in cell.devices}
+    pieces = list(canvas.region(POLY).each())
+
+    def piece_of(box):
+        return [index for index, piece in enumerate(pieces)
+                if db.Region(piece).interacting(db.Region(box)).count()]
+
+    nets, contacts = {}, {}
+    for device, probe in canvas.gates:
+        for index in piece_of(probe):
+            nets.setdefault(index, set()).add(devices[device].gate)
+    for net, box in canvas.pads:
+        for index in piece_of(box):
+            contacts.setdefault(index, set()).add(net)
+    for index, carried in sorted(nets.items()):
+        if len(carried) != 1:
+            raise DrawError(f"{cell.name}: poly joins the gate nets {sorted(carried)}")
+        found = contacts.get(index, set())
+        if found != carried:
+            raise DrawError(f"{cell.name}: the poly of gate net {carried.pop()} reaches "
+                            f"contacts on {sorted(found) or 'no net'}")
 
 
 # ----------------------------------------------------------------------
