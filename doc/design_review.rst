@@ -189,4 +189,4 @@ The second round of the plan review raised the five rows below. A row whose part
      - el_ad2cmos_1 was never driven through a null pair at transistor level.
      - medium
      - legal = "!(A & A_N)" with no precharge, and a correct row that reads Y at the end of each null interval with the input rails at the levels seen in a chain.
-     - Step 3 builds the cell and step 4 the eval bench. signoff/pending holds the cell's rows and eladia:spec:*.
+     - signoff/eladia.toml drives el_ad2cmos_1 with that legal and no precharge, and signoff logic then judges Y after a null pair from both states (eladia cell models, section 9). Until the layout lands, that check stands in signoff/pending and ran only on a stand-in netlist. tests/test_sense.py holds Y at its rail at the end of every null interval at tt and ss with the rail that was high at 0.77 V and the other at -0.43 V, and eladia char stops when Y leaves its rail a period after an edge. The correct row of the eval bench is step 4 and stands in signoff/pending as eladia:spec:*.

@@ -128,7 +128,7 @@ The stored bit is written as an ff and not as the latch of the plan. The gate's 
 3. Verilog model
 ================
 
-eladia.verilog writes one behavioural model for each cell of the cell table into build/views/CELL.v. A PC-clocked cell follows the rows of section 1. Its state changes only when PC is 1 and every input is a valid pair, so null, x and z never enter it. el_ad2cmos_1 has no PC, and its model takes A while the pair is valid and holds on null.
+eladia.verilog writes one behavioural model for each cell of the cell table into build/views/CELL.v. A PC-clocked cell follows the rows of section 1. Its state changes only when PC is 1 and every input is a valid pair, so null, x and z never enter it. el_ad2cmos_1 has no PC, and its model takes A while the pair is valid and holds on null. Its specify block is given in section 9.
 
 The model reads its pair test inside the block that stores the state. A version that tested the pair through a continuous assignment took null as 0 in signoff logic, because the block woke on the input edge before the assignment had moved.
 
@@ -358,3 +358,242 @@ The characterisation stage of two corners is timed by .ci/run. The time below wa
      - 12
 
 The time on two cores is not measured yet and stands in signoff/pending as plan:budget:two_cores.
+
+9. Sense latch
+==============
+
+el_ad2cmos_1 returns a dual-rail pair to static CMOS. It is a NOR set-reset latch on VPWR followed by an inverter. A sets it, A_N clears it, and the null pair holds it, so it needs no PC of its own. Its behaviour is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - A_N
+     - Y
+   * - 1
+     - 0
+     - 1
+   * - 0
+     - 1
+     - 0
+   * - 0
+     - 0
+     - holds
+   * - 1
+     - 1
+     - 1 in the transistors, outside the legal inputs
+
+The Liberty cell is a latch with preset and clear and no enable. Its groups are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pin
+     - Contents
+   * - latch IQ, IQ_N
+     - cell
+     - preset A, clear A_N, clear_preset_var1 H and clear_preset_var2 L, as the transistors give with both rails high
+   * - function
+     - Y
+     - IQ
+   * - preset, positive_unate
+     - Y, related to A
+     - cell_rise and rise_transition, by input slew and output load
+   * - clear, negative_unate
+     - Y, related to A_N
+     - cell_fall and fall_transition, by input slew and output load
+   * - internal_power
+     - Y, no related pin
+     - rise_power is the energy of the period in which A sets the latch and returns to null, fall_power that of the period in which A_N clears it, by input slew and output load
+   * - internal_power
+     - A and A_N
+     - a pulse of the rail that leaves Y where it is, half on each edge, by input slew
+   * - capacitance
+     - A and A_N
+     - one value
+   * - leakage_power
+     - cell
+     - the four held states, set and cleared with the pair valid and null, and their mean as cell_leakage_power
+
+The Verilog model takes A while the pair is valid and holds on null, x and z. With both rails high it holds, where the transistors set Y. Its specify block gives (A => Y) the largest entry of the preset's cell_rise and (A_N => Y) the largest entry of the clear's cell_fall. The delays at the slow end of the index are negative, which a specify path cannot take, and the writer stops on a negative entry.
+
+signoff drives the cell with ``legal = "!(A & A_N)"`` and no precharge. In the runs of section 10 its logic check walked A and A_N through 00, 10, 00, 10, 00, 01, 00, 10, 00, 01, 00, 01, so Y was judged after a null pair from both states. It judged 11 steps, all but the first at power-up, so the cell needed no ``start`` key.
+
+10. Runs behind the sense latch's form
+======================================
+
+signoff's logic and arcs need the cell's layout, and it was not drawn yet. ``signoff run signoff/eladia.toml --only logic,arcs`` stopped on el_ad2cmos_1 with "layout of el_ad2cmos_1: there is no file cells/el_ad2cmos_1/el_ad2cmos_1.mag", also with ``extracted`` set. The forms were therefore tried with ``signoff run CONFIG --only logic,liberty,arcs`` on a configuration of kind models that names el_ad2cmos_1 alone, with ``legal = "!(A & A_N)"``, the stand-in netlist of section 11 and a Liberty file of the latch alone at each corner. That configuration was written for these runs and is not kept. Kind models also checks one point between grid points, which kind cells does not.
+
+The forms tried and what signoff said are listed below. Every form passed liberty, 15 of 15 items. Logic does not read the internal power, and it passed 11 steps at each corner in every run that included it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Internal power
+     - Slew index (ns)
+     - arcs
+     - What signoff said
+   * - on Y, rise_power related to A and fall_power related to A_N
+     - 0.3, 1, 3, 7, 15
+     - fail, 25 of 26
+     - "not simulated, since no allowed input sequence shows them: el_ad2cmos_1 energy/Y", and the fall delay from A_N at 5 ns and 3.5 fF lay 7.7% from ngspice between grid points
+   * - on A and A_N, the set and clear energies
+     - 0.3, 1, 3, 7, 15
+     - fail, 25 of 30
+     - "rise_power plus fall_power from A, when 1, is 31 fJ at slew 300 ps, load 0.5 fF; in ngspice the supplies give 0.007117 fJ beyond leakage and the load's CV2", and the same for A_N
+   * - on Y with no related pin, and on A and A_N a pulse that leaves Y where it is
+     - 0.3, 1, 3, 7, 15
+     - fail, 31 of 32
+     - energy of Y 27.67 fJ against 24.64 fJ in ngspice, energy of A and A_N within the bound, and the fall delay between grid points as above
+   * - the same
+     - 0.3, 1, 3, 5, 7, 10, 15
+     - fail, 31 of 32
+     - the rise delay from A at 8.5 ns and 1.25 fF lay 5.5% from ngspice between grid points
+   * - the same
+     - 0.3, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12.5, 15
+     - pass, 32 of 32
+     - nothing
+
+signoff simulates the energy of a rail as that rail's rise and fall with Y standing, and the energy of Y as a set and a clear. The third form books each where signoff looks for it and was kept with the densest index. In these runs signoff compared energy at one grid point, a slew of 0.3 ns and 0.5 fF, so the energy at 15 ns is checked in the project (section 12).
+
+11. Sense latch characterisation
+================================
+
+eladia.sense characterises el_ad2cmos_1, and ``eladia char`` hands it every cell without PC. Each corner is one ngspice session on one thread, like the clocked cells. The definitions are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - input slew index
+     - 0.3, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12.5 and 15 ns, each run as a straight ramp of slew / 0.6 under the header's thresholds
+   * - load index
+     - the library's, 0.5, 2, 5 and 10 fF on Y
+   * - delay and transition
+     - from the rail's 50% point to Y's, and Y's 20% to 80% time, both against the rails, the slowest of two set-ups of the state before the edge
+   * - set-up of the state
+     - a pulse of the other rail on the same ramp, as in a chain, or with 0.1 ns edges, as signoff sets it
+   * - hold on null
+     - Y must stand at its new rail a period after the edge, with the pair null, or the characterisation stops
+   * - capacitance
+     - charge over swing of each rail's rise and fall at the lightest load, the median over the slews
+   * - leakage
+     - mean power of every source over the last 20 ns of a 150 ns run that reaches the state from the other one
+   * - internal power of Y
+     - energy from VPWR and VPB over the set period and over the clear period, less the leakage of the null state and, for the set, less the load's CV^2
+   * - internal power of A and A_N
+     - the same over a period in which the rail pulses again and Y stays
+   * - energy check
+     - at every slew, the energy of a whole run at 2 fF held within 5% of the sum over the cell's own devices, less what the rails give
+
+An ECRL gate drives the pair, and its rails ramp with its PC over up to 25 ns. Past about 2 ns of slew the latch trips before the rail reaches its middle, and the delay falls and turns negative at tt. The index is therefore denser than the library's. The two set-ups of the state gave delays within 0.2 ps of each other at every point of both corners, since one state leads to each arc.
+
+The figures below come from a stand-in netlist, because the layout was not drawn yet. It holds the schematic's devices with the source and drain areas of the extracted ECRL cells and 2.87 fF of wiring capacitance set by hand. The run was ``char.characterise`` for el_ad2cmos_1 at tt_025C_1v80 and ss_100C_1v60 in one pool of two workers, and these figures will be measured again on the extracted layout. The figures at 2 fF are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3 ns
+     - tt, 15 ns
+     - ss, 3 ns
+     - ss, 15 ns
+   * - Y cell_rise from A (ns)
+     - 0.225
+     - -0.622
+     - 0.669
+     - 0.779
+   * - Y rise_transition (ns)
+     - 0.112
+     - 0.198
+     - 0.157
+     - 0.311
+   * - Y cell_fall from A_N (ns)
+     - 0.287
+     - -0.629
+     - 0.824
+     - 0.796
+   * - Y fall_transition (ns)
+     - 0.054
+     - 0.060
+     - 0.090
+     - 0.095
+   * - internal power of Y, rise (fJ)
+     - 14.97
+     - 23.44
+     - 10.92
+     - 12.77
+   * - internal power of Y, fall (fJ)
+     - 15.28
+     - 23.22
+     - 11.08
+     - 12.85
+
+The capacitance of A and A_N is 1.295 fF at tt and 1.252 fF at ss. The leakage is 4.23 pW set and 8.23 pW cleared at tt, and 6.00 pW to 7.16 pW at ss. The energy of a rail pulse that leaves Y standing is below 0.002 fJ at every slew, which is within the integration's resolution, and some entries come out slightly negative. In the same run the energy check differed by -2.35% to -0.79% at tt and -2.42% to -1.20% at ss.
+
+tests/test_sense.py measures the cell again at tt on the first and last slew and the two lightest loads. It compares the leakage of both null states with an operating point of a deck of its own, in which a nodeset picks the state, within 1%. The run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py -k operating_point`` gave 4.2304 pW against 4.2302 pW set and 8.2278 pW against 8.2275 pW cleared. The same file drives the latch at tt and ss with the pair at the levels of a chain, the rail that was high at 0.77 V and the other at -0.43 V between valid pairs, over the values 0, 1, 1, 0, 0, 1, 0. Y stood at its rail at the end of every null interval.
+
+12. Energy of the sense latch
+=============================
+
+The energy per toggling cycle is the energy from VPWR over one set and one clear, each a PC period of the driving gate in which the rail ramps up in 25 ns, holds, ramps down in 25 ns and stays null. A pair that changes value every period costs half of it in each period. The figures at 2 fF, from the run of section 11, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slew (ns)
+     - VPWR, set (fJ)
+     - VPWR, clear (fJ)
+     - VPWR per toggling cycle (fJ)
+   * - tt_025C_1v80
+     - 15
+     - 30.83
+     - 22.31
+     - 53.14
+   * - tt_025C_1v80
+     - 0.3
+     - 21.13
+     - 13.16
+     - 34.29
+   * - ss_100C_1v60
+     - 15
+     - 18.64
+     - 12.09
+     - 30.73
+
+VPB gives -0.9 fJ in the set period and 0.9 fJ in the clear period, close to nothing over the cycle. Most of the energy at 15 ns goes in the two flips. While a rail rises slowly, its nfet pulls down a node of the latch that the two series hvt pull-ups still hold up, and their current flows through both until the latch trips.
+
+tests/test_sense.py checks the figure at tt_025C_1v80, 15 ns and 2 fF in two ways. A deck of its own drives the extracted latch through a clear, a set and a clear and lets ngspice integrate VPWR over the set and the clear. It must agree within 3%. The hand figure is
+
+.. code-block:: text
+
+   E_hand = VDD^2 (C_Q + C_QB + C_Y + C_L) + VDD (Q_set + Q_clear)
+
+The capacitance of each node is its wiring in the netlist plus Cox W L for each gate on it. Q_set and Q_clear are the crowbar charges, each the peak current of the pull-up pair that is overpowered, MP4 in the set and MP2 in the clear, times its width at half the peak. The formula leaves out junction and overlap capacitance, the recharge of the nodes between the series pull-ups, the inverter's own crowbar current and the charge that the rails couple in. It is held below the figure and within 30% of it, so a figure doubled or halved, or taken over one period, fails.
+
+The run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py -k second_simulation`` gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - figure, VPWR per toggling cycle
+     - 53.14 fJ
+   * - second simulation
+     - 52.99 fJ
+   * - hand figure
+     - 42.37 fJ
+   * - switched capacitance, Q, QB, Y and the load
+     - 7.13 fF
+   * - crowbar charge by hand, set and clear
+     - 5.39 fC and 5.32 fC
+   * - crowbar charge integrated, set and clear
+     - 5.98 fC and 5.97 fC
+   * - delay from A at the same point, figure and second simulation
+     - -621.7 ps and -628.1 ps
+
+The circuit review of the schematic gave about 8.5 fJ of short-circuit energy per toggling cycle at tt with 25 ns ramps. The same deck drives the schematic with no load and no wiring beside the extracted latch. It draws 36.56 fJ from VPWR per toggling cycle, of which 20.62 fJ is the integrated crowbar charge of the two pull-up pairs times VDD. The review's figure is therefore less than half of the simulated short-circuit energy, and the test holds the schematic's crowbar energy above twice the review's figure.

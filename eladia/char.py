@@ -1349,6 +1349,10 @@ def details(measured):
 
 def characterise_cell(job):
     name, corner, extracted, folder = job
+    if "PC" not in cells.cell(name).ports:
+        # Imported here, since the sense latch's module is built on this one
+        from . import sense
+        return sense.characterise_cell(job)
     measured = measure(name, corner, extracted, Path(folder) / name)
     return liberty_figures(measured), details(measured)
 

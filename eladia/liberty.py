@@ -89,10 +89,30 @@ def _constraint(value, slews, where):
     return {"rise": found, "fall": found}
 
 
+def _corner(corner, name):
+    if not isinstance(corner, dict) or (missing := [key for key in CORNER if key not in corner]):
+        raise FiguresError(f"{name}: corner must hold {', '.join(CORNER)}")
+    return {"name": str(corner["name"]), "process": str(corner["process"]),
+            "vdd": _number(corner["vdd"], f"{name}: corner.vdd"),
+            "temp": _number(corner["temp"], f"{name}: corner.temp")}
+
+
+def _leakage(leakage, cell):
+    if not leakage:
+        raise FiguresError(f"{cell.name}: leakage must give at least one condition")
+    pins = set(cell.ports)
+    for when in leakage:
+        if unknown := set(re.findall(r"[A-Za-z_]\w*", when)) - pins:
+            raise FiguresError(f"{cell.name}: leakage condition {when!r} names {', '.join(sorted(unknown))}")
+    return {when: _number(value, f"{cell.name}: leakage[{when!r}]") for when, value in leakage.items()}
+
+
 def figures(given):
     """The checked and reduced figures of one cell; any missing or garbled field is an error."""
     if not isinstance(given, dict):
         raise FiguresError("the figures of a cell must be a dict")
+    if _static(given.get("cell")):
+        return latch_figures(given)
     if missing := [key for key in FIELDS if key not in given]:
         raise FiguresError(f"the figures lack {', '.join(missing)}")
     if extra := sorted(set(given) - set(FIELDS)):
@@ -103,15 +123,7 @@ def figures(given):
     except cell_table.UnknownCell as error:
         raise FiguresError(error.args[0]) from None
     name = cell.name
-    if "PC" not in cell.ports:
-        raise FiguresError(f"{name} has no PC, and only PC-clocked cells have a Liberty form here")
-
-    corner = given["corner"]
-    if not isinstance(corner, dict) or (missing := [key for key in CORNER if key not in corner]):
-        raise FiguresError(f"{name}: corner must hold {', '.join(CORNER)}")
-    corner = {"name": str(corner["name"]), "process": str(corner["process"]),
-              "vdd": _number(corner["vdd"], f"{name}: corner.vdd"),
-              "temp": _number(corner["temp"], f"{name}: corner.temp")}
+    corner = _corner(given["corner"], name)
 
     for key in ("arcs", "constraints", "capacitance", "leakage", "energy"):
         if not isinstance(given[key], dict):
@@ -145,14 +157,7 @@ def figures(given):
             raise FiguresError(f"{name}: capacitance has no {pin}")
         capacitance[pin] = _number(given["capacitance"][pin], f"{name}: capacitance.{pin}")
 
-    leakage = given["leakage"]
-    if not leakage:
-        raise FiguresError(f"{name}: leakage must give at least one condition")
-    pins = set(cell.ports)
-    for when in leakage:
-        if unknown := set(re.findall(r"[A-Za-z_]\w*", when)) - pins:
-            raise FiguresError(f"{name}: leakage condition {when!r} names {', '.join(sorted(unknown))}")
-    leakage = {when: _number(value, f"{name}: leakage[{when!r}]") for when, value in leakage.items()}
+    leakage = _leakage(given["leakage"], cell)
 
     if set(given["energy"]) != {"PC"}:
         raise FiguresError(f"{name}: energy must hold PC alone")
@@ -222,7 +227,19 @@ def cell_text(given):
     return "\n".join(_cell_lines(figures(given)))
 
 
+def _supplies():
+    lines = []
+    for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+                            ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+        pairs = [("pg_type", f'"{kind}"'), ("voltage_name", f'"{pin}"')]
+        pairs += [("related_bias_pin", f'"{bias}"')] if bias else [("physical_connection", '"device_layer"')]
+        lines += [f"    pg_pin (\"{pin}\") {{", *_attributes(pairs, 2), "    }"]
+    return lines
+
+
 def _cell_lines(found):
+    if "PC" not in found["cell"].ports:
+        return _latch_lines(found)
     cell, slews, loads = found["cell"], found["slews"], found["loads"]
     data = cell.function.split("=", 1)[1].strip()
     leakage = found["leakage"]
@@ -239,12 +256,7 @@ def _cell_lines(found):
     lines += [f"    ff (\"{STATE}\", \"{STATE_N}\") {{",
               *_attributes([("clocked_on", '"PC"'), ("next_state", f'"{data}"')], 2), "    }"]
 
-    # Supplies
-    for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
-                            ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
-        pairs = [("pg_type", f'"{kind}"'), ("voltage_name", f'"{pin}"')]
-        pairs += [("related_bias_pin", f'"{bias}"')] if bias else [("physical_connection", '"device_layer"')]
-        lines += [f"    pg_pin (\"{pin}\") {{", *_attributes(pairs, 2), "    }"]
+    lines += _supplies()
 
     # Input rails
     for pin in cell.inputs:
@@ -285,6 +297,134 @@ def _cell_lines(found):
                 lines += _table(form, delay_template(slews, loads), [slews, loads], arcs[form], 3)
             lines += ["        }"]
         lines += ["    }"]
+
+    return lines + ["}"]
+
+
+# ----------------------------------------------------------------------
+# Sense latch
+# ----------------------------------------------------------------------
+
+LATCH_FIELDS = ("cell", "area", "corner", "slews", "loads", "arcs", "capacitance", "leakage", "energy")
+
+
+def _static(name):
+    """Whether a name is a cell of the table with no PC."""
+    return isinstance(name, str) and name in cell_table.BY_NAME and "PC" not in cell_table.BY_NAME[name].ports
+
+
+def sense_pins(cell):
+    """(preset, clear): the true rail of the pair sets the latch and its complement clears it."""
+    true = [pin for pin in cell.inputs if not pin.endswith("_N")]
+    if len(true) != 1 or set(cell.inputs) != {true[0], true[0] + "_N"} or cell.outputs != ("Y",):
+        raise FiguresError(f"{cell.name} is no sense latch with one input pair and output Y")
+    return true[0], true[0] + "_N"
+
+
+def power_template(slews, loads):
+    return f"eladia_power_{len(slews)}x{len(loads)}"
+
+
+def latch_figures(given):
+    """The checked figures of a cell with no PC, modelled as a latch with preset and clear."""
+    if missing := [key for key in LATCH_FIELDS if key not in given]:
+        raise FiguresError(f"the figures lack {', '.join(missing)}")
+    if extra := sorted(set(given) - set(LATCH_FIELDS)):
+        raise FiguresError(f"the figures hold unknown fields {', '.join(extra)}")
+    cell = cell_table.cell(given["cell"])
+    name = cell.name
+    preset, clear = sense_pins(cell)
+    corner = _corner(given["corner"], name)
+    for key in ("arcs", "capacitance", "leakage", "energy"):
+        if not isinstance(given[key], dict):
+            raise FiguresError(f"{name}: {key} must be a dict")
+
+    slews = _index(given["slews"], f"{name}: slews")
+    loads = _index(given["loads"], f"{name}: loads")
+    shape = (len(slews), len(loads))
+
+    arcs = {}
+    for pin, edge in ((preset, "rise"), (clear, "fall")):
+        found = given["arcs"].get(pin)
+        tables = (f"cell_{edge}", f"{edge}_transition")
+        if not isinstance(found, dict) or set(found) != set(tables):
+            raise FiguresError(f"{name}: arcs.{pin} must hold {' and '.join(tables)}")
+        arcs[pin] = {key: _worst(found[key], shape, f"{name}: arcs.{pin}.{key}") for key in tables}
+
+    # Energy of Y by slew and load, of each rail by slew
+    energy = {}
+    for pin, size in (("Y", shape), (preset, shape[:1]), (clear, shape[:1])):
+        found = given["energy"].get(pin)
+        if not isinstance(found, dict) or set(found) != {"rise", "fall"}:
+            raise FiguresError(f"{name}: energy.{pin} must hold rise and fall")
+        energy[pin] = {edge: _worst(found[edge], size, f"{name}: energy.{pin}.{edge}") for edge in ("rise", "fall")}
+
+    for key, known in (("arcs", {preset, clear}), ("capacitance", {preset, clear}), ("energy", set(energy))):
+        if unknown := sorted(set(given[key]) - known):
+            raise FiguresError(f"{name}: {key} names {', '.join(unknown)}, which it cannot hold")
+
+    capacitance = {}
+    for pin in (preset, clear):
+        if pin not in given["capacitance"]:
+            raise FiguresError(f"{name}: capacitance has no {pin}")
+        capacitance[pin] = _number(given["capacitance"][pin], f"{name}: capacitance.{pin}")
+
+    return {"cell": cell, "area": _number(given["area"], f"{name}: area"), "corner": corner,
+            "slews": slews, "loads": loads, "arcs": arcs, "capacitance": capacitance,
+            "leakage": _leakage(given["leakage"], cell), "energy": energy}
+
+
+def _latch_lines(found):
+    cell, slews, loads = found["cell"], found["slews"], found["loads"]
+    preset, clear = sense_pins(cell)
+    leakage = found["leakage"]
+
+    lines = [f"cell (\"{cell.name}\") {{"]
+    lines += _attributes([("area", _value(found["area"])),
+                          ("cell_leakage_power", _value(sum(leakage.values()) / len(leakage)))], 1)
+
+    # Leakage by state
+    for when, value in leakage.items():
+        lines += ["    leakage_power () {", *_attributes([("when", f'"{when}"'), ("value", _value(value))], 2), "    }"]
+
+    # Both rails high is outside the legal inputs. The transistors then
+    # give Y = 1, which the two variables state.
+    lines += [f"    latch (\"{STATE}\", \"{STATE_N}\") {{",
+              *_attributes([("preset", f'"{preset}"'), ("clear", f'"{clear}"'),
+                            ("clear_preset_var1", "H"), ("clear_preset_var2", "L")], 2), "    }"]
+    lines += _supplies()
+
+    # Input rails
+    for pin in (preset, clear):
+        lines += [f"    pin (\"{pin}\") {{",
+                  *_attributes([("direction", '"input"'), ("capacitance", _value(found["capacitance"][pin])),
+                                ("related_ground_pin", '"VGND"'), ("related_power_pin", '"VPWR"')], 2),
+                  "        internal_power () {",
+                  *_table("rise_power", energy_template(slews), [slews], found["energy"][pin]["rise"], 3),
+                  *_table("fall_power", energy_template(slews), [slews], found["energy"][pin]["fall"], 3),
+                  "        }",
+                  "    }"]
+
+    # Output
+    lines += ["    pin (\"Y\") {",
+              *_attributes([("direction", '"output"'), ("function", f'"{STATE}"'),
+                            ("related_ground_pin", '"VGND"'), ("related_power_pin", '"VPWR"'),
+                            ("max_capacitance", _value(loads[-1]))], 2)]
+    for pin, kind, sense, edge in ((preset, "preset", "positive_unate", "rise"),
+                                   (clear, "clear", "negative_unate", "fall")):
+        lines += ["        timing () {",
+                  *_attributes([("related_pin", f'"{pin}"'), ("timing_sense", f'"{sense}"'),
+                                ("timing_type", f'"{kind}"')], 3)]
+        for form in (f"cell_{edge}", f"{edge}_transition"):
+            lines += _table(form, delay_template(slews, loads), [slews, loads], found["arcs"][pin][form], 3)
+        lines += ["        }"]
+    # signoff finds no input sequence that shows an energy of Y related to
+    # one rail, which sets Y and never clears it, so Y's group names none.
+    lines += ["        internal_power () {",
+              *_table("rise_power", power_template(slews, loads), [slews, loads], found["energy"]["Y"]["rise"], 3),
+              *_table("fall_power", power_template(slews, loads), [slews, loads], found["energy"]["Y"]["fall"], 3),
+              "        }",
+              "    }"]
 
     return lines + ["}"]
 
@@ -341,8 +481,12 @@ def library_text(cells):
         slews, loads = each["slews"], each["loads"]
         made[delay_template(slews, loads)] = ("lu_table_template", [("input_net_transition", len(slews)),
                                                                     ("total_output_net_capacitance", len(loads))])
-        made[constraint_template(slews)] = ("lu_table_template", [("related_pin_transition", len(slews))])
         made[energy_template(slews)] = ("power_lut_template", [("input_transition_time", len(slews))])
+        if "PC" in each["cell"].ports:
+            made[constraint_template(slews)] = ("lu_table_template", [("related_pin_transition", len(slews))])
+        else:
+            made[power_template(slews, loads)] = ("power_lut_template", [("input_transition_time", len(slews)),
+                                                                         ("total_output_net_capacitance", len(loads))])
     for template, (kind, variables) in sorted(made.items()):
         lines += [f"    {kind} (\"{template}\") {{"]
         lines += [f"        variable_{at} : {variable};" for at, (variable, _) in enumerate(variables, 1)]

@@ -62,6 +62,32 @@ def timing(library, name):
     return found
 
 
+def latch_timing(library, name):
+    """Delays of a cell with no PC, the largest entry of each table: {"rise": {preset: ns}, "fall": {clear: ns}}.
+
+    A slow input crosses the latch's trip point before its own 50% point, so
+    the delays at the slow end of the index are negative, which a specify
+    path cannot take.
+    """
+    cell = next((group for group in library.all("cell") if group.name == name), None)
+    if cell is None:
+        raise ModelError(f"the Liberty library {library.name} has no cell {name}")
+    found = {"rise": {}, "fall": {}}
+    for pin in cell.all("pin"):
+        for arc in pin.all("timing"):
+            kind = arc.attributes.get("timing_type", "combinational")
+            related = arc.attributes.get("related_pin")
+            if pin.name != "Y" or kind not in ("preset", "clear"):
+                raise ModelError(f"{name}: the arc to {pin.name} from {related} is {kind}, "
+                                 "where the model takes a preset and a clear of Y")
+            edge = "rise" if kind == "preset" else "fall"
+            group = arc.first(f"cell_{edge}")
+            if group is None:
+                raise ModelError(f"{name}: the {kind} arc from {related} has no cell_{edge}")
+            found[edge][related] = max(group.numbers("values"))
+    return found
+
+
 # ----------------------------------------------------------------------
 # Models
 # ----------------------------------------------------------------------
@@ -96,6 +122,19 @@ def _specify(cell, found):
     return (["    specify"]
             + [f"        {path:<{width}} = {delays}" for path, delays in paths]
             + [f"        {check}" for check in checks]
+            + ["    endspecify", ""])
+
+
+def _latch_specify(cell, found):
+    preset, clear = liberty.sense_pins(cell)
+    if set(found) != {"rise", "fall"} or preset not in found["rise"] or clear not in found["fall"]:
+        raise ModelError(f"{cell.name}: Liberty lacks the preset arc from {preset} or the clear arc from {clear}")
+    paths = [(f"({preset} => Y)", found["rise"][preset]), (f"({clear} => Y)", found["fall"][clear])]
+    if any(delay < 0 for _, delay in paths):
+        raise ModelError(f"{cell.name}: a specify path cannot take a negative delay")
+    width = max(len(path) for path, _ in paths)
+    return (["    specify"]
+            + [f"        {path:<{width}} = {delay:.4g};" for path, delay in paths]
             + ["    endspecify", ""])
 
 
@@ -150,12 +189,12 @@ def model(name, found=None, source="the cell table"):
     lines = _header(cell, source)
     if "PC" in cell.ports:
         lines += _clocked(cell)
-    elif found is None:
-        lines += _static(cell)
+        if found is not None:
+            lines += _specify(cell, found)
     else:
-        raise ModelError(f"{name} has no PC, and its Liberty form is not settled, so its model takes no timing")
-    if found is not None:
-        lines += _specify(cell, found)
+        lines += _static(cell)
+        if found is not None:
+            lines += _latch_specify(cell, found)
     return "\n".join(lines + ["endmodule", "`endcelldefine", ""])
 
 
@@ -169,7 +208,8 @@ def write_models(lib, folder, names=None):
     written = []
     for name in names:
         path = folder / f"{name}.v"
-        path.write_text(model(name, timing(library, name), f"{lib.name} and the cell table"))
+        reader = timing if "PC" in cell_table.cell(name).ports else latch_timing
+        path.write_text(model(name, reader(library, name), f"{lib.name} and the cell table"))
         written.append(path)
     return written
 

@@ -163,10 +163,10 @@ def test_garbled_figures_fail(name):
         liberty.cell_text(given)
 
 
-def test_cell_without_pc_has_no_form():
+def test_clocked_figures_of_the_sense_latch_fail():
     given = example()
     given["cell"] = "el_ad2cmos_1"
-    with pytest.raises(liberty.FiguresError, match="no PC"):
+    with pytest.raises(liberty.FiguresError, match="unknown fields constraints"):
         liberty.cell_text(given)
 
 

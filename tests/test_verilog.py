@@ -249,6 +249,6 @@ def test_model_of_a_cell_missing_from_the_liberty_fails(tmp_path):
     assert verilog.main(["--lib", str(tmp_path / "nokit.lib"), "--out", str(tmp_path / "views")]) == 2
 
 
-def test_static_cell_takes_no_timing():
-    with pytest.raises(verilog.ModelError, match="no PC"):
-        verilog.model("el_ad2cmos_1", {"rise": {}, "fall": {}, "setup": {}, "hold": {}})
+def test_static_cell_takes_no_clocked_timing():
+    with pytest.raises(verilog.ModelError, match="lacks the preset arc"):
+        verilog.model("el_ad2cmos_1", {"rise": {"PC": 0.1}, "fall": {"PC": 0.1}, "setup": {}, "hold": {}})
