@@ -138,18 +138,29 @@ The build fixes PYTHONHASHSEED to 0, and the timestamp line of each .mag is writ
 4. Drawn cells
 ==============
 
-lclayout 0.0.18 found no layout for either central cell, so both are drawn by eladia/layout/ecrl.py. The reasons were found on runs of the committed technology file.
+lclayout 0.0.18 found no layout for el_ecrl_buf_1, el_ecrl_nand2_1 or el_ecrl_xor2_1, so all three are drawn by eladia/layout/ecrl.py. The reasons were found on runs of the committed technology file.
 
 * Routing did not converge. With the flat placer and the dijkstra router both cells stopped with "Failed to create layout" after 1000 routing iterations, and the meta, smt and hierarchical placers and the steiner router fared no better. lclayout puts gates on a fixed pitch, two poly pads need 0.48 um to 0.54 um between centres, and it has no way to plan the crossing of the cross-coupled pair.
 * Its diffusion lies 0.105 um from the cell side, so two abutted copies break diff/tap.3 (0.21 um against 0.27 um), and its n-well boxes stand 0.075 um past the side.
 * It may put a poly contact on any grid row, so it cannot keep them in the band that npc and psdm allow.
 * Two runs of the meta placer on el_ecrl_buf_1 chose mirrored placements.
 
-tests/test_lclayout.py keeps the first case as an expected failure with a 50-iteration limit, and signoff/pending lists it. The failure counts as expected only when lclayout's log ends with "Failed to create layout", so any other error of the run fails the test.
+On el_ecrl_xor2_1 lclayout ran with the options of the build, the flat placer, the dijkstra router and a 50-iteration limit, and stopped with "Failed to create layout" after about one minute. A second run with the same options but without ``-q`` logged the one placement it tried. The two pfets stood in the first two columns and the eight nfets on one diffusion in eight columns, ordered Y, A_N, n2, B_N, VGND, B_N, n3, A, Y_N, A_N, n4, B, VGND, B, n1, A, Y. Global routing of that placement reached the iteration limit, and the placer offered no second placement, so no layout was written for the finishing step to judge.
 
-eladia/layout/ecrl.py draws each cell from a plan checked against the cell table. The n row lies at y = 0.235 um to 0.655 um and the p row at y = 2.065 um to 2.485 um. The band between them holds a row of n gate contacts at y = 0.845 um, a row of p gate contacts at y = 1.345 um and one li1 track. The p row runs Y_N, MP2, PC, MP1, Y from left to right, opposite to the outputs of the n row, so that each pull-up's gate contact lies beside the output column that drives it. Y climbs the left edge to the MP2 contact and crosses to its p contact over the li1 track. Y_N climbs a column at the right to the MP1 contact and crosses back to its p contact at the left on one met1 wire along the 1.87 um track. Before it writes a layout the generator checks its nets for shorts and opens and its diffusion, poly, li1 and met1 for their distance from the cell sides.
+tests/test_lclayout.py keeps the first case and the el_ecrl_xor2_1 case as expected failures with a 50-iteration limit, and signoff/pending lists them. The failure counts as expected only when lclayout's log ends with "Failed to create layout", so any other error of the run fails the test.
 
-The plans are drawn for pin access. The sky130hd platform routes met1 on a 0.34 um grid, and two mcon landing pads side by side need 0.37 um between centres, so pins on neighbouring tracks block each other at one height. Every input and output column therefore reaches both the 0.85 um and the 1.19 um track. The tracks each pin reaches with an mcon whose landing pad clears the cell's other met1 are listed below, read from the committed LEFs by tests/test_route.py.
+eladia/layout/ecrl.py draws each cell from a plan checked against the cell table. The n row lies at y = 0.235 um to 0.655 um and the p row at y = 2.065 um to 2.485 um. The band between them holds a row of n gate contacts at y = 0.845 um, a row of p gate contacts at y = 1.345 um and one li1 track. The p row runs Y_N, MP2, PC, MP1, Y from left to right, opposite to the outputs of the n row, so that each pull-up's gate contact lies beside the output column that drives it. Y climbs the left edge to the MP2 contact and crosses to its p contact over the li1 track. Y_N climbs a column at the right to the MP1 contact and crosses back to its p contact at the left on one met1 wire along the 1.87 um track. Before it writes a layout the generator checks its nets for shorts and opens, its diffusion, poly, li1 and met1 for their distance from the cell sides, and that each piece of poly carries one gate net and reaches a gate contact.
+
+el_ecrl_xor2_1 has two two-high stacks in each output tree. The four stacks share one diffusion, ordered Y, A, B, VGND, B, A_N, Y_N, A, B_N, VGND, B_N, A_N, Y, at the least pitch the rules allow. The plan differs from the first two cells in the ways listed below.
+
+* The B gates on either side of the first VGND contact share one gate contact over it, and the B_N gates share one over the second.
+* The two A_N gates are joined by a poly strap at y = 1.775 um to 1.925 um that rises over the second A gate contact. The A_N contact sits on the last gate.
+* The first A contact sits in the bottom-left corner over the Y contact, and the two A contacts are joined by a met1 wire along the 1.53 um track.
+* The left Y contact leaves along its diffusion row to a climb of its own, which carries the MP2 contact. The two Y contacts are joined by a met1 wire along the 0.51 um track, and the right one climbs the right edge and crosses over the top of the cell to the Y p contact on a li1 track at y = 2.125 um to 2.295 um.
+* Y_N climbs the middle column and runs left along a li1 track at y = 1.445 um to 1.615 um to the MP1 contact. It crosses back to its p contact on met1 along the 1.87 um track.
+* The pair stands 0.16 um further right than in the first two cells, so that the MP1 gate drops straight onto its contact between the B column and the rising A_N gate.
+
+The plans are drawn for pin access. The sky130hd platform routes met1 on a 0.34 um grid, and two mcon landing pads side by side need 0.37 um between centres, so pins on neighbouring tracks block each other at one height. Every input and output column therefore reaches both the 0.85 um and the 1.19 um track. In el_ecrl_xor2_1 the mcons and landing pads of the cell's own met1 wires take one of those heights from A, A_N and Y, and the 1.53 um track gives each of them a second. The tracks each pin reaches with an mcon whose landing pad clears the cell's other met1 are listed below, read from the committed LEFs by tests/test_route.py.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +193,27 @@ The plans are drawn for pin access. The sky130hd platform routes met1 on a 0.34 
      - Y_N
      - 0.51, 0.85, 1.19
      - wire on the 1.87 um track
-   * - both
+   * - el_ecrl_xor2_1
+     - A
+     - 0.85, 1.53
+     - wire on the 1.53 um track
+   * - el_ecrl_xor2_1
+     - A_N
+     - 1.19, 1.53
+     - none
+   * - el_ecrl_xor2_1
+     - B, B_N
+     - 0.85, 1.19
+     - none
+   * - el_ecrl_xor2_1
+     - Y
+     - 1.19, 1.53, 1.87
+     - wire on the 0.51 um track
+   * - el_ecrl_xor2_1
+     - Y_N
+     - 0.85, 1.19
+     - wire on the 1.87 um track
+   * - all three
      - PC
      - none
      - wire on the 2.21 um track
@@ -192,7 +223,7 @@ tests/test_route.py also places each laid-out cell in two rows with sky130_fd_sc
 5. Cell widths
 ==============
 
-The widths below come from the lef size items of ``signoff run signoff/eladia.toml --only drawn`` on the layouts drawn for pin access. The widths did not change from the first landing. The kit's widths are those of its installed LEF.
+The widths below come from the lef size items of ``signoff run signoff/eladia.toml --only drawn``, and the areas from its lvs figures. For el_ecrl_buf_1 and el_ecrl_nand2_1 that run was on the layouts drawn for pin access, whose widths did not change from the first landing. For el_ecrl_xor2_1 it was on the layout of the landing that added the cell. The kit's widths are those of its installed LEF.
 
 .. list-table::
    :header-rows: 1
@@ -215,5 +246,13 @@ The widths below come from the lef size items of ``signoff run signoff/eladia.to
      - 7.5072
      - sky130_fd_sc_hd__nand2_1
      - 3
+   * - el_ecrl_xor2_1
+     - 8
+     - 3.68
+     - 10.0096
+     - sky130_fd_sc_hd__xor2_1
+     - 7
 
-Both cells are wider than the kit's. A dual-rail ECRL gate has twice the gate inputs of its static counterpart, and each gate net needs its own poly pad at a 0.48 um pitch.
+All three cells are wider than the kit's, because a dual-rail ECRL gate has twice the gate inputs of its static counterpart. In el_ecrl_buf_1 and el_ecrl_nand2_1 each gate net needs its own poly pad at a 0.48 um pitch, and the pads set the width.
+
+The n row sets the width of el_ecrl_xor2_1. Its four two-high stacks at the least pitch of the rules put 3.16 um between the end contacts, with 0.215 um from each contact to its gate and 0.36 um between the two gates of a stack. Each end contact stands 0.26 um from the cell side, which keeps the diffusion 0.135 um from it. The row is therefore 3.68 um, exactly eight sites, with no spare width. The gate contacts, the pair and the three met1 wires are fitted over it. Shared gate contacts and the A_N strap take the place of the space that one contact for each gate would need.

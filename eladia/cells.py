@@ -175,7 +175,7 @@ CELLS = (
 BY_NAME = {cell.name: cell for cell in CELLS}
 
 # Cells whose layout the build makes now
-LAID_OUT = ("el_ecrl_buf_1", "el_ecrl_nand2_1")
+LAID_OUT = ("el_ecrl_buf_1", "el_ecrl_nand2_1", "el_ecrl_xor2_1")
 
 
 class UnknownCell(KeyError):

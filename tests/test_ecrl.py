@@ -102,3 +102,57 @@ def test_li1_short_is_refused():
 
 def test_every_laid_out_cell_has_a_plan():
     assert set(cells.LAID_OUT) == set(ecrl.PLANS)
+
+
+# ----------------------------------------------------------------------
+# Shared gate contacts and poly straps
+# ----------------------------------------------------------------------
+
+XOR2 = cells.cell("el_ecrl_xor2_1")
+
+
+def with_pads(plan, device, **change):
+    return dataclasses.replace(plan, pads=tuple(
+        dataclasses.replace(pad, **change) if pad.device == device else pad for pad in plan.pads))
+
+
+def test_a_join_across_gate_nets_is_refused():
+    broken = with_pads(ecrl.XOR2_1, "MN2", joins=("MN8", "MN7"))
+    broken = with_pads(broken, "MN3", joins=())
+    with pytest.raises(ecrl.DrawError, match="MN7 joins the B contact"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_gate_left_without_its_strap_is_refused():
+    kept = tuple(item for item in ecrl.XOR2_1.poly if item[0] != "A_N")
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=kept)
+    with pytest.raises(ecrl.DrawError, match="the gate of MN7 reaches no gate contact"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_poly_bridge_between_gate_nets_is_refused():
+    # B's strap ends at 1.34 um and the A_N gate rises from 1.55 um
+    bridge = ("B", 1.30, 0.85, 1.60, 1.00)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=ecrl.XOR2_1.poly + (bridge,))
+    with pytest.raises(ecrl.DrawError, match="poly shorts"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_strap_named_for_another_net_is_refused():
+    renamed = tuple(("A",) + item[1:] if item[0] == "A_N" else item for item in ecrl.XOR2_1.poly)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=renamed)
+    with pytest.raises(ecrl.DrawError, match="a A strap lies on A_N poly"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_strap_touching_no_gate_is_refused():
+    loose = ("B", 1.60, 2.30, 1.75, 2.45)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=ecrl.XOR2_1.poly + (loose,))
+    with pytest.raises(ecrl.DrawError, match="a B strap touches no gate"):
+        ecrl.render(XOR2, broken)
+
+
+def test_the_a_wire_joins_both_a_contacts():
+    broken = dataclasses.replace(ecrl.XOR2_1, wires=())
+    with pytest.raises(ecrl.DrawError, match="net A lies on 2 separate li1 pieces"):
+        ecrl.render(XOR2, broken)

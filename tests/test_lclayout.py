@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_lclayout.py   lclayout on the central ECRL cell
+# test_lclayout.py   lclayout on the ECRL cells
 # ----------------------------------------------------------------------
 
 import pytest
@@ -20,12 +20,21 @@ def log_lines(work):
     return log.read_text(errors="replace").strip().splitlines()
 
 
-@pytest.mark.xfail(strict=True, raises=RoutingFailed,
-                   reason="listed miss: lclayout 0.0.18 finds no route for the "
-                          "cross-coupled pair (signoff/pending plan:lclayout:ecrl)")
-def test_lclayout_lays_out_the_buffer(tmp_path):
-    cell = cells.cell("el_ecrl_buf_1")
-    placer = tmp_path / "el_ecrl_buf_1.placer.sp"
+def listed_miss(key, what):
+    return pytest.mark.xfail(strict=True, raises=RoutingFailed,
+                             reason=f"listed miss: lclayout 0.0.18 finds no route for {what} "
+                                    f"(signoff/pending {key})")
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param("el_ecrl_buf_1", marks=listed_miss(
+        "plan:lclayout:ecrl", "the cross-coupled pair")),
+    pytest.param("el_ecrl_xor2_1", marks=listed_miss(
+        "plan:lclayout:xor2", "the exclusive-or trees and the cross-coupled pair")),
+])
+def test_lclayout_lays_out_the_cell(name, tmp_path):
+    cell = cells.cell(name)
+    placer = tmp_path / f"{name}.placer.sp"
     placer.write_text(netlist.placer_netlist(cell))
     try:
         gds = build.place_and_route(cell, placer, tmp_path)

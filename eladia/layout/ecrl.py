@@ -29,6 +29,8 @@ MET1_SIDE      = 0.03     # met1.4
 MET1_END       = 0.06     # met1.5
 GATE_LENGTH    = 0.15
 GATE_EXTENSION = 0.13     # poly.8
+POLY_SPACE     = 0.21     # poly.2
+LI1_SPACE      = 0.17     # li.3
 CHANNEL        = 0.42
 
 # Clearance to the cell side that the kit's own cells keep, so that any
@@ -101,10 +103,14 @@ class Gate:
 
 @dataclass(frozen=True)
 class Pad:
-    """A poly contact of a gate, its licon centred at x in a contact row."""
+    """A poly contact of a gate, its licon centred at x in a contact row.
+
+    The gates in joins share the contact through poly that the plan draws.
+    """
     device: str
     x:      float
     level:  float
+    joins:  tuple = ()
 
 
 @dataclass(frozen=True)
@@ -116,6 +122,8 @@ class Plan:
     li1:      tuple       # (net, left, bottom, right, top)
     crossing: tuple       # (net, ((x, y) of the first mcon, turns, the second mcon))
     labels:   tuple       # (net, x, y)
+    poly:     tuple = ()  # (net, left, bottom, right, top)
+    wires:    tuple = ()  # further met1 wires, each drawn as a crossing
 
 
 def pair(y_n, y):
@@ -194,9 +202,80 @@ NAND2_1 = Plan(
             ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", 0.75, 2.21)),
 )
 
+# Heights of the poly and li1 that the plans draw beyond the gate contacts
+GATE_TOP = N_BOTTOM + CHANNEL + GATE_EXTENSION            # end of an n gate
+OVER     = UPPER + CONTACT + POLY_ENCLOSURE + POLY_SPACE  # strap over an upper gate contact
+ROOF     = CLIMB + LI1_SPACE                              # li1 track over the climbs
+LOW_LANE = TRACKS[1] - CONTACT / 2                        # foot of an mcon on the 0.51 um track
+MID_LANE = TRACKS[4] - CONTACT / 2                        # foot of an mcon on the 1.53 um track
+PAD_FOOT = PAD_LI1[LOW][0]                                # foot of a low gate contact
+
+
+def tied(net, x, pad):
+    """A gate at x carried up and across into the low contact at pad."""
+    half = GATE_LENGTH / 2
+    return ((net, x - half, GATE_TOP, x + half, LOW + CONTACT),
+            (net, min(x, pad) - half, LOW - POLY_ENCLOSURE, max(x, pad) + half,
+             LOW + CONTACT + POLY_ENCLOSURE))
+
+
+def strap(net, left, right):
+    """Two gates joined by poly that rises over the contacts between them."""
+    half = GATE_LENGTH / 2
+    top = OVER + GATE_LENGTH
+    return ((net, left - half, GATE_TOP, left + half, top),
+            (net, left - half, OVER, right + half, top),
+            (net, right - half, GATE_TOP, right + half, top))
+
+
+# The four stacks fill eight sites at the least pitch, so the B and B_N
+# gates beside each VGND contact share one gate contact and the A_N gates
+# are joined by a strap over the second A contact. The first A contact is
+# boxed in by the Y contact below it, so the A contacts are joined by met1
+# along the 1.53 um track and the Y contacts along the 0.51 um track. Y
+# reaches its p contact over the top from the right edge. The pair stands
+# right of the first two cells' so that the MP1 gate drops straight onto
+# its contact between the B column and the rising A_N gate. The B_N column
+# stands right of its contact so that its mcon on the 1.19 um track clears
+# the landing pad of the A wire.
+XOR2_1 = Plan(
+    sites=8,
+    nfets=(Contact("Y", 0.26), Gate("MN1", 0.475), Gate("MN2", 0.835), Contact("VGND", 1.05),
+           Gate("MN8", 1.265), Gate("MN7", 1.625), Contact("Y_N", 1.84), Gate("MN5", 2.055),
+           Gate("MN6", 2.415), Contact("VGND", 2.63), Gate("MN4", 2.845), Gate("MN3", 3.205),
+           Contact("Y", 3.42)),
+    pfets=pair(0.455, 1.365),
+    pads=(Pad("MN1", 0.27, LOW), Pad("MN2", 1.05, LOW, joins=("MN8",)),
+          Pad("MN5", 2.29, UPPER), Pad("MN6", 2.63, LOW, joins=("MN4",)),
+          Pad("MN3", 3.10, UPPER, joins=("MN7",)),
+          Pad("MP2", 0.61, UPPER), Pad("MP1", 1.15, UPPER)),
+    poly=tied("B", 1.265, 1.05) + tied("B_N", 2.845, 2.63) + strap("A_N", 1.625, 3.205),
+    li1=(
+        ("Y",   0.175, FOOT,      0.695, KNEE),
+        ("Y",   0.525, FOOT,      0.695, P_PAD[1]),
+        ("Y",   3.335, FOOT,      3.595, LOW_LANE + CONTACT),
+        ("Y",   3.425, FOOT,      3.595, ROOF + CONTACT),
+        ("Y",   1.28,  ROOF,      3.595, ROOF + CONTACT),
+        ("Y_N", 1.065, MID_LANE,  1.925, MID_LANE + CONTACT),
+        ("B",   0.965, PAD_FOOT,  1.585, PAD_FOOT + CONTACT),
+        ("PC",  0.825, PC_LI1[0], 0.995, PC_LI1[1]),
+        column("A", 0.27, top=MID_LANE + CONTACT),
+        column("A", 2.29, top=MID_LANE + CONTACT),
+        column("A_N", 3.10, top=MID_LANE + CONTACT),
+        column("B", 1.50),
+        column("B_N", 2.76),
+        column("Y_N", 1.84, FOOT, CLIMB)),
+    crossing=("Y_N", ((1.84, TRACKS[5]), (0.455, TRACKS[5]), (0.455, P_MCON))),
+    wires=(("Y", ((0.61, TRACKS[1]), (3.42, TRACKS[1]))),
+           ("A", ((0.27, TRACKS[4]), (2.29, TRACKS[4])))),
+    labels=(("A", 0.27, 0.93), ("A_N", 3.10, 0.93), ("B", 1.50, 0.93), ("B_N", 2.76, 0.93),
+            ("Y", 0.61, 1.00), ("Y_N", 1.84, 1.00), ("PC", 0.91, 2.21)),
+)
+
 PLANS = {
     "el_ecrl_buf_1":   BUF_1,
     "el_ecrl_nand2_1": NAND2_1,
+    "el_ecrl_xor2_1":  XOR2_1,
 }
 
 
@@ -249,9 +328,14 @@ def check_plan(cell, plan):
             seen.append(item.device)
     if sorted(seen) != sorted(devices):
         raise DrawError(f"{cell.name}: the plan draws {sorted(seen)}, the cell has {sorted(devices)}")
-    padded = sorted(pad.device for pad in plan.pads)
+    padded = sorted(name for pad in plan.pads for name in (pad.device,) + pad.joins)
     if padded != sorted(devices):
         raise DrawError(f"{cell.name}: gate contacts on {padded}, one per device needed")
+    for pad in plan.pads:
+        for name in pad.joins:
+            if devices[name].gate != devices[pad.device].gate:
+                raise DrawError(f"{cell.name}: {name} joins the {devices[pad.device].gate} "
+                                f"contact of {pad.device} with its gate on {devices[name].gate}")
     labelled = sorted(net for net, _, _ in plan.labels)
     if labelled != sorted(cell.ports):
         raise DrawError(f"{cell.name}: labels {labelled}, ports {sorted(cell.ports)}")
@@ -350,16 +434,19 @@ def render(cell, plan):
     ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, False))
     for pad in plan.pads:
         draw_pad(canvas, pad, ends[pad.device], devices[pad.device].gate)
+    for net, left, bottom, right, top in plan.poly:
+        canvas.rect(POLY, left, bottom, right, top)
     for net, left, bottom, right, top in plan.li1:
         canvas.rect(LI1, left, bottom, right, top, net)
-    if plan.crossing:
-        draw_crossing(canvas, plan.crossing)
+    for wire in ((plan.crossing,) if plan.crossing else ()) + plan.wires:
+        draw_crossing(canvas, wire)
     for net, x, y in plan.labels:
         canvas.texts.append((net, x, y))
         canvas.nets.append((net, db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1)))
 
     check_sides(cell.name, canvas)
     check_nets(cell.name, canvas)
+    check_gates(cell.name, canvas, gate_lines(ends, devices), plan)
     return canvas
 
 
@@ -415,6 +502,47 @@ def check_nets(name, canvas):
     for net, found in sorted(groups.items()):
         if net != "VGND" and len(found) != 1:
             raise DrawError(f"{name}: net {net} lies on {len(found)} separate li1 pieces")
+
+
+def gate_lines(ends, devices):
+    """(gate net, device, box) of each gate's poly where it crosses its row."""
+    lines = []
+    for device, (x, low, high) in sorted(ends.items()):
+        box = db.Box(um(x - GATE_LENGTH / 2), um(low), um(x + GATE_LENGTH / 2), um(high))
+        lines.append((devices[device].gate, device, box))
+    return lines
+
+
+def check_gates(name, canvas, lines, plan):
+    """Each poly piece carries one gate net and reaches a gate contact, and
+    the poly a plan draws lies on the net it names."""
+    pieces = list(canvas.region(POLY).each())
+    contacts = canvas.region(LICON1)
+
+    def piece_of(box, what):
+        found = [index for index, piece in enumerate(pieces)
+                 if db.Region(piece).interacting(db.Region(box)).count()]
+        if len(found) != 1:
+            raise DrawError(f"{name}: {what} touches {len(found)} poly pieces")
+        return found[0]
+
+    nets, padded = {}, set()
+    for net, device, box in lines:
+        index = piece_of(box, f"the gate of {device}")
+        if nets.setdefault(index, net) != net:
+            raise DrawError(f"{name}: poly shorts {nets[index]} to {net} at {device}")
+    for index, piece in enumerate(pieces):
+        if not (contacts & db.Region(piece)).is_empty():
+            padded.add(index)
+    for net, device, box in lines:
+        if piece_of(box, f"the gate of {device}") not in padded:
+            raise DrawError(f"{name}: the gate of {device} reaches no gate contact")
+    for net, left, bottom, right, top in plan.poly:
+        index = piece_of(db.Box(um(left), um(bottom), um(right), um(top)), f"a {net} strap")
+        if index not in nets:
+            raise DrawError(f"{name}: a {net} strap touches no gate")
+        if nets[index] != net:
+            raise DrawError(f"{name}: a {net} strap lies on {nets[index]} poly")
 
 
 # ----------------------------------------------------------------------
