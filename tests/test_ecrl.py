@@ -107,6 +107,11 @@ def test_every_laid_out_cell_has_a_plan():
 # Islands, supply contacts and straps
 # ----------------------------------------------------------------------
 
+def with_pads(plan, device, **change):
+    return dataclasses.replace(plan, pads=tuple(
+        dataclasses.replace(pad, **change) if pad.device == device else pad for pad in plan.pads))
+
+
 def moved(row, name, x):
     """A row with the contact or gate of one net or device moved to x."""
     return tuple(dataclasses.replace(item, x=x)
@@ -145,38 +150,38 @@ def test_supply_contacts_reach_their_rails(tmp_path):
         assert not li1.interacting(probe).is_empty(), f"no li1 at the rail above ({x}, {y})"
 
 
-def test_strap_across_gate_nets_is_refused():
+def test_a_join_across_gate_nets_is_refused_on_the_latch():
     cell = cells.cell("el_ad2cmos_1")
-    wrong = ecrl.Strap(("MN1", "MP2"), ((0.51, ecrl.N_TOP), (0.51, ecrl.P_FOOT)))
-    plan = dataclasses.replace(ecrl.AD2CMOS_1, straps=ecrl.AD2CMOS_1.straps + (wrong,))
-    with pytest.raises(ecrl.DrawError, match="gate nets"):
+    plan = with_pads(ecrl.AD2CMOS_1, "MP2", joins=("MN2", "MN4"))
+    plan = dataclasses.replace(plan, pads=tuple(
+        ecrl.Pad("MP4", pad.x, pad.level) if pad.device == "MN4" else pad for pad in plan.pads))
+    with pytest.raises(ecrl.DrawError, match="MN4 joins the QB contact"):
         ecrl.check_plan(cell, plan)
 
 
-def test_strapped_gates_need_exactly_one_contact():
+def test_joined_gates_need_exactly_one_contact():
     cell = cells.cell("el_ad2cmos_1")
     twice = dataclasses.replace(ecrl.AD2CMOS_1,
                                 pads=ecrl.AD2CMOS_1.pads + (ecrl.Pad("MP1", 0.34, ecrl.UPPER),))
-    with pytest.raises(ecrl.DrawError, match="one needed"):
+    with pytest.raises(ecrl.DrawError, match="one per device"):
         ecrl.check_plan(cell, twice)
     none = dataclasses.replace(ecrl.AD2CMOS_1, pads=ecrl.AD2CMOS_1.pads[1:])
-    with pytest.raises(ecrl.DrawError, match="one needed"):
+    with pytest.raises(ecrl.DrawError, match="one per device"):
         ecrl.check_plan(cell, none)
 
 
-def test_strap_to_an_unknown_device_is_refused():
+def test_a_join_to_an_unknown_device_is_refused():
     cell = cells.cell("el_cmos2ad_1")
-    stray = ecrl.Strap(("MN2", "MN9"), ((0.99, ecrl.N_TOP), (0.99, ecrl.UNDER)))
-    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=ecrl.CMOS2AD_1.straps + (stray,))
-    with pytest.raises(ecrl.DrawError, match="no devices"):
+    plan = with_pads(ecrl.CMOS2AD_1, "MNI", joins=("MPI", "MN2", "MN9"))
+    with pytest.raises(ecrl.DrawError, match="one per device"):
         ecrl.check_plan(cell, plan)
 
 
 def test_drawn_poly_joining_two_gate_nets_is_refused():
-    # Carried left from MN2 to MN1's contact, the strap joins A to A_N
+    # Carried left from MN2 to MN1's contact, the run joins A to A_N
     cell = cells.cell("el_cmos2ad_1")
-    spur = ecrl.Strap(("MN2",), ((0.51, ecrl.UNDER), (0.99, ecrl.UNDER)))
-    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=ecrl.CMOS2AD_1.straps + (spur,))
+    spur = ecrl.run("A", (0.51, ecrl.UNDER), (0.99, ecrl.UNDER))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, poly=ecrl.CMOS2AD_1.poly + spur)
     ecrl.check_plan(cell, plan)
     with pytest.raises(ecrl.DrawError, match="poly joins the gate nets"):
         ecrl.render(cell, plan)
@@ -184,24 +189,69 @@ def test_drawn_poly_joining_two_gate_nets_is_refused():
 
 def test_drawn_poly_missing_its_contact_is_refused():
     cell = cells.cell("el_cmos2ad_1")
-    column, strap = ecrl.CMOS2AD_1.straps
-    short = ecrl.Strap(strap.devices, strap.points[:2])
-    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=(column, short))
+    short = ecrl.through(("A", 2.205)) + ecrl.run("A", (0.99, ecrl.N_TOP), (0.99, ecrl.UNDER))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, poly=short)
     with pytest.raises(ecrl.DrawError, match="reaches contacts on no net"):
         ecrl.render(cell, plan)
 
 
-def test_strap_off_the_grid_is_refused():
-    cell = cells.cell("el_cmos2ad_1")
-    column, strap = ecrl.CMOS2AD_1.straps
-    bent = ecrl.Strap(strap.devices, ((0.99, ecrl.N_TOP), (2.205, ecrl.UNDER)))
-    plan = dataclasses.replace(ecrl.CMOS2AD_1, straps=(column, bent))
+def test_poly_off_the_grid_is_refused():
     with pytest.raises(ecrl.DrawError, match="off the grid"):
-        ecrl.render(cell, plan)
+        ecrl.run("A", (0.99, ecrl.N_TOP), (2.205, ecrl.UNDER))
 
 
-def test_internal_net_split_without_its_link_is_refused():
+def test_internal_net_split_without_its_wire_is_refused():
     cell = cells.cell("el_cmos2ad_1")
-    plan = dataclasses.replace(ecrl.CMOS2AD_1, links=())
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, wires=())
     with pytest.raises(ecrl.DrawError, match="A_N lies on 2 separate li1 pieces"):
         ecrl.render(cell, plan)
+
+
+
+# ----------------------------------------------------------------------
+# Shared gate contacts and poly straps
+# ----------------------------------------------------------------------
+
+XOR2 = cells.cell("el_ecrl_xor2_1")
+
+
+def test_a_join_across_gate_nets_is_refused():
+    broken = with_pads(ecrl.XOR2_1, "MN2", joins=("MN8", "MN7"))
+    broken = with_pads(broken, "MN3", joins=())
+    with pytest.raises(ecrl.DrawError, match="MN7 joins the B contact"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_gate_left_without_its_strap_is_refused():
+    kept = tuple(item for item in ecrl.XOR2_1.poly if item[0] != "A_N")
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=kept)
+    with pytest.raises(ecrl.DrawError, match="the poly of gate net A_N reaches contacts on no net"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_poly_bridge_between_gate_nets_is_refused():
+    # B's strap ends at 1.34 um and the A_N gate rises from 1.55 um
+    bridge = ("B", 1.30, 0.85, 1.60, 1.00)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=ecrl.XOR2_1.poly + (bridge,))
+    with pytest.raises(ecrl.DrawError, match="poly joins the gate nets"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_strap_named_for_another_net_is_refused():
+    renamed = tuple(("A",) + item[1:] if item[0] == "A_N" else item for item in ecrl.XOR2_1.poly)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=renamed)
+    with pytest.raises(ecrl.DrawError, match="a A strap lies on A_N poly"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_strap_touching_no_gate_is_refused():
+    loose = ("B", 1.60, 2.30, 1.75, 2.45)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=ecrl.XOR2_1.poly + (loose,))
+    with pytest.raises(ecrl.DrawError, match="a B strap touches no gate"):
+        ecrl.render(XOR2, broken)
+
+
+def test_the_a_wire_joins_both_a_contacts():
+    broken = dataclasses.replace(ecrl.XOR2_1, wires=())
+    with pytest.raises(ecrl.DrawError, match="net A lies on 2 separate li1 pieces"):
+        ecrl.render(XOR2, broken)

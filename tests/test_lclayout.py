@@ -32,19 +32,20 @@ def lay_out(name, work):
         raise RoutingFailed(str(error)) from error
 
 
-@pytest.mark.xfail(strict=True, raises=RoutingFailed,
-                   reason="listed miss: lclayout 0.0.18 finds no route for the "
-                          "cross-coupled pair (signoff/pending plan:lclayout:ecrl)")
-def test_lclayout_lays_out_the_buffer(tmp_path):
-    gds = lay_out("el_ecrl_buf_1", tmp_path)
-    assert gds.stat().st_size > 0
+def listed_miss(key, what):
+    return pytest.mark.xfail(strict=True, raises=RoutingFailed,
+                             reason=f"listed miss: lclayout 0.0.18 routes no placement of {what} "
+                                    f"(signoff/pending {key})")
 
 
-@pytest.mark.xfail(strict=True, raises=RoutingFailed,
-                   reason="listed miss: lclayout 0.0.18 routes no placement of the "
-                          "interface cells in 50 iterations (signoff/pending plan:lclayout:interface)")
-@pytest.mark.parametrize("name", ["el_cmos2ad_1", "el_ad2cmos_1"])
-def test_lclayout_lays_out_the_interface_cells(name, tmp_path):
+@pytest.mark.parametrize("name", [
+    pytest.param("el_ecrl_buf_1", marks=listed_miss("plan:lclayout:ecrl", "the cross-coupled pair")),
+    pytest.param("el_ecrl_xor2_1", marks=listed_miss(
+        "plan:lclayout:xor2", "the exclusive-or trees and the cross-coupled pair")),
+    pytest.param("el_cmos2ad_1", marks=listed_miss("plan:lclayout:interface", "the interface cells")),
+    pytest.param("el_ad2cmos_1", marks=listed_miss("plan:lclayout:interface", "the interface cells")),
+])
+def test_lclayout_lays_out_the_cell(name, tmp_path):
     gds = lay_out(name, tmp_path)
     assert gds.stat().st_size > 0
 

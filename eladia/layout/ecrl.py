@@ -29,6 +29,8 @@ MET1_SIDE      = 0.03     # met1.4
 MET1_END       = 0.06     # met1.5
 GATE_LENGTH    = 0.15
 GATE_EXTENSION = 0.13     # poly.8
+POLY_SPACE     = 0.21     # poly.2
+LI1_SPACE      = 0.17     # li.3
 CHANNEL        = 0.42
 DIFF_SPACE     = 0.27     # difftap.3
 
@@ -106,18 +108,14 @@ class Gate:
 
 @dataclass(frozen=True)
 class Pad:
-    """A poly contact of a gate, its licon centred at x in a contact row."""
+    """A poly contact of a gate, its licon centred at x in a contact row.
+
+    The gates in joins share the contact through poly that the plan draws.
+    """
     device: str
     x:      float
     level:  float
-
-
-@dataclass(frozen=True)
-class Strap:
-    """Poly through its turns joining the gates of devices on one net,
-    so that one gate contact serves them all."""
-    devices: tuple
-    points:  tuple
+    joins:  tuple = ()
 
 
 @dataclass(frozen=True)
@@ -129,8 +127,8 @@ class Plan:
     li1:      tuple       # (net, left, bottom, right, top)
     crossing: tuple       # (net, ((x, y) of the first mcon, turns, the second mcon))
     labels:   tuple       # (net, x, y)
-    straps:   tuple = ()
-    links:    tuple = ()  # further met1 wires, each drawn as a crossing
+    poly:     tuple = ()  # (net, left, bottom, right, top)
+    wires:    tuple = ()  # further met1 wires, each drawn as a crossing
 
 
 def pair(y_n, y):
@@ -209,13 +207,92 @@ NAND2_1 = Plan(
             ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", 0.75, 2.21)),
 )
 
+# Heights of the poly and li1 that the plans draw beyond the gate contacts
+OVER     = UPPER + CONTACT + POLY_ENCLOSURE + POLY_SPACE  # strap over an upper gate contact
+ROOF     = CLIMB + LI1_SPACE                              # li1 track over the climbs
+LOW_LANE = TRACKS[1] - CONTACT / 2                        # foot of an mcon on the 0.51 um track
+MID_LANE = TRACKS[4] - CONTACT / 2                        # foot of an mcon on the 1.53 um track
+
+
+def tied(net, x, pad):
+    """A gate at x carried up and across into the low contact at pad."""
+    half = GATE_LENGTH / 2
+    return ((net, x - half, N_TOP, x + half, LOW + CONTACT),
+            (net, min(x, pad) - half, LOW - POLY_ENCLOSURE, max(x, pad) + half,
+             LOW + CONTACT + POLY_ENCLOSURE))
+
+
+def strap(net, left, right):
+    """Two gates joined by poly that rises over the contacts between them."""
+    half = GATE_LENGTH / 2
+    top = OVER + GATE_LENGTH
+    return ((net, left - half, N_TOP, left + half, top),
+            (net, left - half, OVER, right + half, top),
+            (net, right - half, N_TOP, right + half, top))
+
+
+# The four stacks fill eight sites at the least pitch, so the B and B_N
+# gates beside each VGND contact share one gate contact and the A_N gates
+# are joined by a strap over the second A contact. The first A contact is
+# boxed in by the Y contact below it, so the A contacts are joined by met1
+# along the 1.53 um track and the Y contacts along the 0.51 um track. Y
+# reaches its p contact over the top from the right edge. The pair stands
+# right of the first two cells' so that the MP1 gate drops straight onto
+# its contact between the B column and the rising A_N gate. The B_N column
+# stands right of its contact so that its mcon on the 1.19 um track clears
+# the landing pad of the A wire.
+XOR2_1 = Plan(
+    sites=8,
+    nfets=(Contact("Y", 0.26), Gate("MN1", 0.475), Gate("MN2", 0.835), Contact("VGND", 1.05),
+           Gate("MN8", 1.265), Gate("MN7", 1.625), Contact("Y_N", 1.84), Gate("MN5", 2.055),
+           Gate("MN6", 2.415), Contact("VGND", 2.63), Gate("MN4", 2.845), Gate("MN3", 3.205),
+           Contact("Y", 3.42)),
+    pfets=pair(0.455, 1.365),
+    pads=(Pad("MN1", 0.27, LOW), Pad("MN2", 1.05, LOW, joins=("MN8",)),
+          Pad("MN5", 2.29, UPPER), Pad("MN6", 2.63, LOW, joins=("MN4",)),
+          Pad("MN3", 3.10, UPPER, joins=("MN7",)),
+          Pad("MP2", 0.61, UPPER), Pad("MP1", 1.15, UPPER)),
+    poly=tied("B", 1.265, 1.05) + tied("B_N", 2.845, 2.63) + strap("A_N", 1.625, 3.205),
+    li1=(
+        ("Y",   0.175, FOOT,      0.695, KNEE),
+        ("Y",   0.525, FOOT,      0.695, P_PAD[1]),
+        ("Y",   3.335, FOOT,      3.595, LOW_LANE + CONTACT),
+        ("Y",   3.425, FOOT,      3.595, ROOF + CONTACT),
+        ("Y",   1.28,  ROOF,      3.595, ROOF + CONTACT),
+        ("Y_N", 1.065, MID_LANE,  1.925, MID_LANE + CONTACT),
+        ("B",   0.965, N_PAD[0],  1.585, N_PAD[0] + CONTACT),
+        ("PC",  0.825, PC_LI1[0], 0.995, PC_LI1[1]),
+        column("A", 0.27, top=MID_LANE + CONTACT),
+        column("A", 2.29, top=MID_LANE + CONTACT),
+        column("A_N", 3.10, top=MID_LANE + CONTACT),
+        column("B", 1.50),
+        column("B_N", 2.76),
+        column("Y_N", 1.84, FOOT, CLIMB)),
+    crossing=("Y_N", ((1.84, TRACKS[5]), (0.455, TRACKS[5]), (0.455, P_MCON))),
+    wires=(("Y", ((0.61, TRACKS[1]), (3.42, TRACKS[1]))),
+           ("A", ((0.27, TRACKS[4]), (2.29, TRACKS[4])))),
+    labels=(("A", 0.27, 0.93), ("A_N", 3.10, 0.93), ("B", 1.50, 0.93), ("B_N", 2.76, 0.93),
+            ("Y", 0.61, 1.00), ("Y_N", 1.84, 1.00), ("PC", 0.91, 2.21)),
+)
+
 # ----------------------------------------------------------------------
 # Interface cells
 # ----------------------------------------------------------------------
 
+def run(net, *points):
+    """Poly one gate length wide through its turns, on one gate net."""
+    half = GATE_LENGTH / 2
+    shapes = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise DrawError(f"the {net} poly turns off the grid at ({x1}, {y1})")
+        shapes.append((net, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+    return tuple(shapes)
+
+
 def through(*columns):
-    """Straps joining an n gate and the p gate above it, (n, p, x) each."""
-    return tuple(Strap((n_gate, p_gate), ((x, N_TOP), (x, P_FOOT))) for n_gate, p_gate, x in columns)
+    """Poly joining an n gate to the p gate above it, (net, x) each."""
+    return sum((run(net, (x, N_TOP), (x, P_FOOT)) for net, x in columns), ())
 
 
 # The buffer's pair with a static inverter on its own islands to the right,
@@ -230,7 +307,7 @@ CMOS2AD_1 = Plan(
     nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Contact("VGND", 0.75), Gate("MN2", 0.99),
            Contact("Y_N", 1.205), Contact("A_N", 1.99), Gate("MNI", 2.205), Contact("VGND", 2.42)),
     pfets=pair(0.295, 1.205) + (Contact("A_N", 1.99), Gate("MPI", 2.205), Contact("VPWR", 2.42)),
-    pads=(Pad("MN1", 0.51, LOW), Pad("MNI", 2.33, LOW),
+    pads=(Pad("MN1", 0.51, LOW), Pad("MNI", 2.33, LOW, joins=("MPI", "MN2")),
           Pad("MP2", 0.51, UPPER), Pad("MP1", 1.55, UPPER)),
     li1=PAIR_LI1 + bent("A_N", 0.51, 0.85) + (
         ("Y_N", 1.12, FOOT, 1.635, KNEE),
@@ -239,9 +316,8 @@ CMOS2AD_1 = Plan(
         ("A", 2.245, N_PAD[0], 2.585, P_PAD[1])),
     crossing=crossing(1.55),
     labels=(("A", 2.33, 1.00), ("Y", 0.17, 1.00), ("Y_N", 1.55, 1.00), ("PC", 0.75, 2.21)),
-    straps=through(("MNI", "MPI", 2.205)) + (
-        Strap(("MN2", "MNI"), ((0.99, N_TOP), (0.99, UNDER), (2.205, UNDER))),),
-    links=(("A_N", ((0.85, TRACKS[3]), (1.99, TRACKS[3]))),),
+    poly=through(("A", 2.205)) + run("A", (0.99, N_TOP), (0.99, UNDER), (2.205, UNDER)),
+    wires=(("A_N", ((0.85, TRACKS[3]), (1.99, TRACKS[3]))),),
 )
 
 # Two NOR gates on shared gate columns A_N, QB, Q, A, then the output
@@ -259,8 +335,9 @@ AD2CMOS_1 = Plan(
     pfets=(Contact("VPWR", 0.295), Gate("MP1", 0.51), Gate("MP2", 0.94), Contact("Q", 1.155),
            Contact("QB", 1.675), Gate("MP4", 1.89), Gate("MP3", 2.32), Contact("VPWR", 2.60),
            Gate("MP5", 2.895), Contact("Y", 3.125)),
-    pads=(Pad("MN1", 0.34, LOW), Pad("MN4", 1.70, LOW), Pad("MN3", 2.445, LOW),
-          Pad("MP2", 1.10, UPPER), Pad("MP5", 2.785, UPPER)),
+    pads=(Pad("MN1", 0.34, LOW, joins=("MP1",)), Pad("MN4", 1.70, LOW, joins=("MP4",)),
+          Pad("MN3", 2.445, LOW, joins=("MP3",)), Pad("MP2", 1.10, UPPER, joins=("MN2",)),
+          Pad("MP5", 2.785, UPPER, joins=("MN5",))),
     li1=(column("A_N", 0.34, N_PAD[0], P_PAD[1]),
          ("Q",  0.64,  FOOT,      0.81,  TRACK[1]),
          ("Q",  0.64,  TRACK[0],  1.24,  TRACK[1]),
@@ -275,13 +352,13 @@ AD2CMOS_1 = Plan(
          column("Y", 3.125, FOOT, HEAD)),
     crossing=(),
     labels=(("A_N", 0.34, 1.00), ("A", 2.445, 1.00), ("Y", 3.125, 1.00)),
-    straps=through(("MN1", "MP1", 0.51), ("MN2", "MP2", 0.94), ("MN4", "MP4", 1.89),
-                   ("MN3", "MP3", 2.32), ("MN5", "MP5", 2.895)),
+    poly=through(("A_N", 0.51), ("QB", 0.94), ("Q", 1.89), ("A", 2.32), ("QB", 2.895)),
 )
 
 PLANS = {
     "el_ecrl_buf_1":   BUF_1,
     "el_ecrl_nand2_1": NAND2_1,
+    "el_ecrl_xor2_1":  XOR2_1,
     "el_cmos2ad_1":    CMOS2AD_1,
     "el_ad2cmos_1":    AD2CMOS_1,
 }
@@ -352,33 +429,17 @@ def check_plan(cell, plan):
             seen.append(item.device)
     if sorted(seen) != sorted(devices):
         raise DrawError(f"{cell.name}: the plan draws {sorted(seen)}, the cell has {sorted(devices)}")
-    check_gate_contacts(cell, plan, devices)
+    padded = sorted(name for pad in plan.pads for name in (pad.device,) + pad.joins)
+    if padded != sorted(devices):
+        raise DrawError(f"{cell.name}: gate contacts on {padded}, one per device needed")
+    for pad in plan.pads:
+        for name in pad.joins:
+            if devices[name].gate != devices[pad.device].gate:
+                raise DrawError(f"{cell.name}: {name} joins the {devices[pad.device].gate} "
+                                f"contact of {pad.device} with its gate on {devices[name].gate}")
     labelled = sorted(net for net, _, _ in plan.labels)
     if labelled != sorted(cell.ports):
         raise DrawError(f"{cell.name}: labels {labelled}, ports {sorted(cell.ports)}")
-
-
-def check_gate_contacts(cell, plan, devices):
-    """Each set of gates joined by straps holds one net and one gate contact."""
-    group = {name: {name} for name in devices}
-    for strap in plan.straps:
-        unknown = [name for name in strap.devices if name not in devices]
-        if unknown:
-            raise DrawError(f"{cell.name}: a strap joins {unknown}, no devices of the cell")
-        joined = set().union(*(group[name] for name in strap.devices))
-        for name in joined:
-            group[name] = joined
-    for joined in sorted({frozenset(members) for members in group.values()}, key=sorted):
-        nets = {devices[name].gate for name in joined}
-        if len(nets) != 1:
-            raise DrawError(f"{cell.name}: a strap joins the gate nets {sorted(nets)}")
-        padded = sorted(pad.device for pad in plan.pads if pad.device in joined)
-        if len(padded) != 1:
-            raise DrawError(f"{cell.name}: gates {sorted(joined)} have contacts on {padded}, "
-                            f"one needed")
-    unknown = sorted(pad.device for pad in plan.pads if pad.device not in devices)
-    if unknown:
-        raise DrawError(f"{cell.name}: gate contacts on {unknown}, no devices of the cell")
 
 
 # ----------------------------------------------------------------------
@@ -456,16 +517,6 @@ def draw_pad(canvas, pad, end, net):
     canvas.pads.append((net, db.Box(um(pad.x - half), um(pad.level), um(pad.x + half), um(top))))
 
 
-def draw_strap(canvas, strap):
-    """Poly one gate length wide through the strap's turns."""
-    half = GATE_LENGTH / 2
-    for (x0, y0), (x1, y1) in zip(strap.points, strap.points[1:]):
-        if x0 != x1 and y0 != y1:
-            raise DrawError(f"the strap of {', '.join(strap.devices)} turns off the grid at ({x1}, {y1})")
-        canvas.rect(POLY, min(x0, x1) - half, min(y0, y1) - half,
-                    max(x0, x1) + half, max(y0, y1) + half)
-
-
 def draw_crossing(canvas, crossing):
     """A met1 wire through its turns, with an mcon and landing pad at each end."""
     _, points = crossing
@@ -490,21 +541,19 @@ def render(cell, plan):
     ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, ("VPWR", HEIGHT - RAIL_LI1)))
     for pad in plan.pads:
         draw_pad(canvas, pad, ends[pad.device], devices[pad.device].gate)
-    for strap in plan.straps:
-        draw_strap(canvas, strap)
+    for net, left, bottom, right, top in plan.poly:
+        canvas.rect(POLY, left, bottom, right, top)
     for net, left, bottom, right, top in plan.li1:
         canvas.rect(LI1, left, bottom, right, top, net)
-    if plan.crossing:
-        draw_crossing(canvas, plan.crossing)
-    for link in plan.links:
-        draw_crossing(canvas, link)
+    for wire in ((plan.crossing,) if plan.crossing else ()) + plan.wires:
+        draw_crossing(canvas, wire)
     for net, x, y in plan.labels:
         canvas.texts.append((net, x, y))
         canvas.nets.append((net, db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1)))
 
     check_sides(cell.name, canvas)
     check_nets(cell.name, canvas)
-    check_gates(cell, canvas)
+    check_gates(cell, canvas, plan)
     return canvas
 
 
@@ -562,8 +611,9 @@ def check_nets(name, canvas):
             raise DrawError(f"{name}: net {net} lies on {len(found)} separate li1 pieces")
 
 
-def check_gates(cell, canvas):
-    """Each piece of poly carries one gate net to a contact on that net."""
+def check_gates(cell, canvas, plan):
+    """Each piece of poly carries one gate net to a contact on that net,
+    and the poly a plan draws lies on a gate of the net it names."""
     devices = {device.name: device for device in cell.devices}
     pieces = list(canvas.region(POLY).each())
 
@@ -583,8 +633,14 @@ def check_gates(cell, canvas):
             raise DrawError(f"{cell.name}: poly joins the gate nets {sorted(carried)}")
         found = contacts.get(index, set())
         if found != carried:
-            raise DrawError(f"{cell.name}: the poly of gate net {carried.pop()} reaches "
+            raise DrawError(f"{cell.name}: the poly of gate net {next(iter(carried))} reaches "
                             f"contacts on {sorted(found) or 'no net'}")
+    for net, left, bottom, right, top in plan.poly:
+        for index in piece_of(db.Box(um(left), um(bottom), um(right), um(top))):
+            if index not in nets:
+                raise DrawError(f"{cell.name}: a {net} strap touches no gate")
+            if nets[index] != {net}:
+                raise DrawError(f"{cell.name}: a {net} strap lies on {' and '.join(sorted(nets[index]))} poly")
 
 
 # ----------------------------------------------------------------------
