@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_ecrl.py   Raw ECRL layouts drawn by eladia.layout.ecrl
+# test_ecrl.py   Raw layouts drawn by eladia.layout.ecrl
 # ----------------------------------------------------------------------
 
 import dataclasses
@@ -57,7 +57,6 @@ def test_every_signal_port_is_labelled_on_li1(name, tmp_path):
     layout, top = read_drawn(name, tmp_path)
     li1 = region(layout, top, ecrl.LI1)
     found = labels(layout, top)
-    assert "PC" in found
     for port in cells.cell(name).ports:
         assert port in found, f"no label {port}"
         for point in found[port]:
@@ -102,3 +101,157 @@ def test_li1_short_is_refused():
 
 def test_every_laid_out_cell_has_a_plan():
     assert set(cells.LAID_OUT) == set(ecrl.PLANS)
+
+
+# ----------------------------------------------------------------------
+# Islands, supply contacts and straps
+# ----------------------------------------------------------------------
+
+def with_pads(plan, device, **change):
+    return dataclasses.replace(plan, pads=tuple(
+        dataclasses.replace(pad, **change) if pad.device == device else pad for pad in plan.pads))
+
+
+def moved(row, name, x):
+    """A row with the contact or gate of one net or device moved to x."""
+    return tuple(dataclasses.replace(item, x=x)
+                 if getattr(item, "net", None) == name or getattr(item, "device", None) == name else item
+                 for item in row)
+
+
+def test_islands_part_at_two_contacts():
+    parts = ecrl.islands(ecrl.AD2CMOS_1.pfets)
+    assert [(part[0].net, part[-1].net) for part in parts] == [("VPWR", "Q"), ("QB", "Y")]
+    assert len(ecrl.islands(ecrl.BUF_1.pfets)) == 1
+
+
+@pytest.mark.parametrize("x, refused", [(1.675, False), (1.670, True)])
+def test_islands_keep_the_diffusion_spacing(x, refused):
+    cell = cells.cell("el_ad2cmos_1")
+    plan = dataclasses.replace(ecrl.AD2CMOS_1, pfets=moved(ecrl.AD2CMOS_1.pfets, "QB", x))
+    if refused:
+        with pytest.raises(ecrl.DrawError, match="islands"):
+            ecrl.check_plan(cell, plan)
+    else:
+        ecrl.check_plan(cell, plan)
+
+
+def test_each_island_is_drawn_apart(tmp_path):
+    layout, top = read_drawn("el_cmos2ad_1", tmp_path)
+    diffusion = region(layout, top, ecrl.DIFF)
+    assert diffusion.count() == 4
+
+
+def test_supply_contacts_reach_their_rails(tmp_path):
+    layout, top = read_drawn("el_ad2cmos_1", tmp_path)
+    li1 = region(layout, top, ecrl.LI1)
+    for x, y in ((0.295, -0.085), (2.60, -0.085), (0.295, 2.805), (2.60, 2.805)):
+        probe = db.Region(db.Box(ecrl.um(x) - 1, ecrl.um(y), ecrl.um(x) + 1, ecrl.um(y) + 1))
+        assert not li1.interacting(probe).is_empty(), f"no li1 at the rail above ({x}, {y})"
+
+
+def test_a_join_across_gate_nets_is_refused_on_the_latch():
+    cell = cells.cell("el_ad2cmos_1")
+    plan = with_pads(ecrl.AD2CMOS_1, "MP2", joins=("MN2", "MN4"))
+    plan = dataclasses.replace(plan, pads=tuple(
+        ecrl.Pad("MP4", pad.x, pad.level) if pad.device == "MN4" else pad for pad in plan.pads))
+    with pytest.raises(ecrl.DrawError, match="MN4 joins the QB contact"):
+        ecrl.check_plan(cell, plan)
+
+
+def test_joined_gates_need_exactly_one_contact():
+    cell = cells.cell("el_ad2cmos_1")
+    twice = dataclasses.replace(ecrl.AD2CMOS_1,
+                                pads=ecrl.AD2CMOS_1.pads + (ecrl.Pad("MP1", 0.34, ecrl.UPPER),))
+    with pytest.raises(ecrl.DrawError, match="one per device"):
+        ecrl.check_plan(cell, twice)
+    none = dataclasses.replace(ecrl.AD2CMOS_1, pads=ecrl.AD2CMOS_1.pads[1:])
+    with pytest.raises(ecrl.DrawError, match="one per device"):
+        ecrl.check_plan(cell, none)
+
+
+def test_a_join_to_an_unknown_device_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    plan = with_pads(ecrl.CMOS2AD_1, "MNI", joins=("MPI", "MN2", "MN9"))
+    with pytest.raises(ecrl.DrawError, match="one per device"):
+        ecrl.check_plan(cell, plan)
+
+
+def test_drawn_poly_joining_two_gate_nets_is_refused():
+    # Carried left from MN2 to MN1's contact, the run joins A to A_N
+    cell = cells.cell("el_cmos2ad_1")
+    spur = ecrl.run("A", (0.51, ecrl.UNDER), (0.99, ecrl.UNDER))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, poly=ecrl.CMOS2AD_1.poly + spur)
+    ecrl.check_plan(cell, plan)
+    with pytest.raises(ecrl.DrawError, match="poly joins the gate nets"):
+        ecrl.render(cell, plan)
+
+
+def test_drawn_poly_missing_its_contact_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    short = ecrl.through(("A", 2.205)) + ecrl.run("A", (0.99, ecrl.N_TOP), (0.99, ecrl.UNDER))
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, poly=short)
+    with pytest.raises(ecrl.DrawError, match="reaches contacts on no net"):
+        ecrl.render(cell, plan)
+
+
+def test_poly_off_the_grid_is_refused():
+    with pytest.raises(ecrl.DrawError, match="off the grid"):
+        ecrl.run("A", (0.99, ecrl.N_TOP), (2.205, ecrl.UNDER))
+
+
+def test_internal_net_split_without_its_wire_is_refused():
+    cell = cells.cell("el_cmos2ad_1")
+    plan = dataclasses.replace(ecrl.CMOS2AD_1, wires=())
+    with pytest.raises(ecrl.DrawError, match="A_N lies on 2 separate li1 pieces"):
+        ecrl.render(cell, plan)
+
+
+
+# ----------------------------------------------------------------------
+# Shared gate contacts and poly straps
+# ----------------------------------------------------------------------
+
+XOR2 = cells.cell("el_ecrl_xor2_1")
+
+
+def test_a_join_across_gate_nets_is_refused():
+    broken = with_pads(ecrl.XOR2_1, "MN2", joins=("MN8", "MN7"))
+    broken = with_pads(broken, "MN3", joins=())
+    with pytest.raises(ecrl.DrawError, match="MN7 joins the B contact"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_gate_left_without_its_strap_is_refused():
+    kept = tuple(item for item in ecrl.XOR2_1.poly if item[0] != "A_N")
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=kept)
+    with pytest.raises(ecrl.DrawError, match="the poly of gate net A_N reaches contacts on no net"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_poly_bridge_between_gate_nets_is_refused():
+    # B's strap ends at 1.34 um and the A_N gate rises from 1.55 um
+    bridge = ("B", 1.30, 0.85, 1.60, 1.00)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=ecrl.XOR2_1.poly + (bridge,))
+    with pytest.raises(ecrl.DrawError, match="poly joins the gate nets"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_strap_named_for_another_net_is_refused():
+    renamed = tuple(("A",) + item[1:] if item[0] == "A_N" else item for item in ecrl.XOR2_1.poly)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=renamed)
+    with pytest.raises(ecrl.DrawError, match="a A strap lies on A_N poly"):
+        ecrl.render(XOR2, broken)
+
+
+def test_a_strap_touching_no_gate_is_refused():
+    loose = ("B", 1.60, 2.30, 1.75, 2.45)
+    broken = dataclasses.replace(ecrl.XOR2_1, poly=ecrl.XOR2_1.poly + (loose,))
+    with pytest.raises(ecrl.DrawError, match="a B strap touches no gate"):
+        ecrl.render(XOR2, broken)
+
+
+def test_the_a_wire_joins_both_a_contacts():
+    broken = dataclasses.replace(ecrl.XOR2_1, wires=())
+    with pytest.raises(ecrl.DrawError, match="net A lies on 2 separate li1 pieces"):
+        ecrl.render(XOR2, broken)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# ecrl.py   Raw layouts of ECRL cells drawn from plans
+# ecrl.py   Raw layouts of the drawn cells from plans
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -29,7 +29,10 @@ MET1_SIDE      = 0.03     # met1.4
 MET1_END       = 0.06     # met1.5
 GATE_LENGTH    = 0.15
 GATE_EXTENSION = 0.13     # poly.8
+POLY_SPACE     = 0.21     # poly.2
+LI1_SPACE      = 0.17     # li.3
 CHANNEL        = 0.42
+DIFF_SPACE     = 0.27     # difftap.3
 
 # Clearance to the cell side that the kit's own cells keep, so that any
 # neighbour meets ours at full spacing
@@ -51,6 +54,8 @@ P_LICON    = 2.19
 LOW        = 0.845        # n gate contacts
 UPPER      = 1.345        # p gate contacts
 RAIL_LI1   = -0.085
+N_TOP      = N_BOTTOM + CHANNEL + GATE_EXTENSION    # end of an n gate
+P_FOOT     = P_BOTTOM - GATE_EXTENSION              # end of a p gate
 METAL      = 0.14         # met1.1, width of a wire between landing pads
 
 # li1 pad heights over each row of gate contacts
@@ -73,6 +78,8 @@ P_PAD  = PAD_LI1[UPPER]                   # li1 of a p gate contact
 REACH  = TRACKS[3] + CONTACT / 2          # an input column up to the 1.19 um track
 CLIMB  = TRACKS[5] + CONTACT / 2          # an output column up to the 1.87 um track
 P_MCON = SHELF + CONTACT / 2              # lowest mcon on a p contact, clear of VPWR
+N_PAD  = PAD_LI1[LOW]                     # li1 of an n gate contact
+UNDER  = LOW + CONTACT / 2                # a strap's run under the band
 
 
 class DrawError(RuntimeError):
@@ -101,10 +108,14 @@ class Gate:
 
 @dataclass(frozen=True)
 class Pad:
-    """A poly contact of a gate, its licon centred at x in a contact row."""
+    """A poly contact of a gate, its licon centred at x in a contact row.
+
+    The gates in joins share the contact through poly that the plan draws.
+    """
     device: str
     x:      float
     level:  float
+    joins:  tuple = ()
 
 
 @dataclass(frozen=True)
@@ -116,6 +127,8 @@ class Plan:
     li1:      tuple       # (net, left, bottom, right, top)
     crossing: tuple       # (net, ((x, y) of the first mcon, turns, the second mcon))
     labels:   tuple       # (net, x, y)
+    poly:     tuple = ()  # (net, left, bottom, right, top)
+    wires:    tuple = ()  # further met1 wires, each drawn as a crossing
 
 
 def pair(y_n, y):
@@ -194,9 +207,160 @@ NAND2_1 = Plan(
             ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", 0.75, 2.21)),
 )
 
+# Heights of the poly and li1 that the plans draw beyond the gate contacts
+OVER     = UPPER + CONTACT + POLY_ENCLOSURE + POLY_SPACE  # strap over an upper gate contact
+ROOF     = CLIMB + LI1_SPACE                              # li1 track over the climbs
+LOW_LANE = TRACKS[1] - CONTACT / 2                        # foot of an mcon on the 0.51 um track
+MID_LANE = TRACKS[4] - CONTACT / 2                        # foot of an mcon on the 1.53 um track
+
+
+def tied(net, x, pad):
+    """A gate at x carried up and across into the low contact at pad."""
+    half = GATE_LENGTH / 2
+    return ((net, x - half, N_TOP, x + half, LOW + CONTACT),
+            (net, min(x, pad) - half, LOW - POLY_ENCLOSURE, max(x, pad) + half,
+             LOW + CONTACT + POLY_ENCLOSURE))
+
+
+def strap(net, left, right):
+    """Two gates joined by poly that rises over the contacts between them."""
+    half = GATE_LENGTH / 2
+    top = OVER + GATE_LENGTH
+    return ((net, left - half, N_TOP, left + half, top),
+            (net, left - half, OVER, right + half, top),
+            (net, right - half, N_TOP, right + half, top))
+
+
+# The four stacks fill eight sites at the least pitch, so the B and B_N
+# gates beside each VGND contact share one gate contact and the A_N gates
+# are joined by a strap over the second A contact. The first A contact is
+# boxed in by the Y contact below it, so the A contacts are joined by met1
+# along the 1.53 um track and the Y contacts along the 0.51 um track. Y
+# reaches its p contact over the top from the right edge. The pair stands
+# right of the first two cells' so that the MP1 gate drops straight onto
+# its contact between the B column and the rising A_N gate. The B_N column
+# stands right of its contact so that its mcon on the 1.19 um track clears
+# the landing pad of the A wire.
+XOR2_1 = Plan(
+    sites=8,
+    nfets=(Contact("Y", 0.26), Gate("MN1", 0.475), Gate("MN2", 0.835), Contact("VGND", 1.05),
+           Gate("MN8", 1.265), Gate("MN7", 1.625), Contact("Y_N", 1.84), Gate("MN5", 2.055),
+           Gate("MN6", 2.415), Contact("VGND", 2.63), Gate("MN4", 2.845), Gate("MN3", 3.205),
+           Contact("Y", 3.42)),
+    pfets=pair(0.455, 1.365),
+    pads=(Pad("MN1", 0.27, LOW), Pad("MN2", 1.05, LOW, joins=("MN8",)),
+          Pad("MN5", 2.29, UPPER), Pad("MN6", 2.63, LOW, joins=("MN4",)),
+          Pad("MN3", 3.10, UPPER, joins=("MN7",)),
+          Pad("MP2", 0.61, UPPER), Pad("MP1", 1.15, UPPER)),
+    poly=tied("B", 1.265, 1.05) + tied("B_N", 2.845, 2.63) + strap("A_N", 1.625, 3.205),
+    li1=(
+        ("Y",   0.175, FOOT,      0.695, KNEE),
+        ("Y",   0.525, FOOT,      0.695, P_PAD[1]),
+        ("Y",   3.335, FOOT,      3.595, LOW_LANE + CONTACT),
+        ("Y",   3.425, FOOT,      3.595, ROOF + CONTACT),
+        ("Y",   1.28,  ROOF,      3.595, ROOF + CONTACT),
+        ("Y_N", 1.065, MID_LANE,  1.925, MID_LANE + CONTACT),
+        ("B",   0.965, N_PAD[0],  1.585, N_PAD[0] + CONTACT),
+        ("PC",  0.825, PC_LI1[0], 0.995, PC_LI1[1]),
+        column("A", 0.27, top=MID_LANE + CONTACT),
+        column("A", 2.29, top=MID_LANE + CONTACT),
+        column("A_N", 3.10, top=MID_LANE + CONTACT),
+        column("B", 1.50),
+        column("B_N", 2.76),
+        column("Y_N", 1.84, FOOT, CLIMB)),
+    crossing=("Y_N", ((1.84, TRACKS[5]), (0.455, TRACKS[5]), (0.455, P_MCON))),
+    wires=(("Y", ((0.61, TRACKS[1]), (3.42, TRACKS[1]))),
+           ("A", ((0.27, TRACKS[4]), (2.29, TRACKS[4])))),
+    labels=(("A", 0.27, 0.93), ("A_N", 3.10, 0.93), ("B", 1.50, 0.93), ("B_N", 2.76, 0.93),
+            ("Y", 0.61, 1.00), ("Y_N", 1.84, 1.00), ("PC", 0.91, 2.21)),
+)
+
+# ----------------------------------------------------------------------
+# Interface cells
+# ----------------------------------------------------------------------
+
+def run(net, *points):
+    """Poly one gate length wide through its turns, on one gate net."""
+    half = GATE_LENGTH / 2
+    shapes = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise DrawError(f"the {net} poly turns off the grid at ({x1}, {y1})")
+        shapes.append((net, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+    return tuple(shapes)
+
+
+def through(*columns):
+    """Poly joining an n gate to the p gate above it, (net, x) each."""
+    return sum((run(net, (x, N_TOP), (x, P_FOOT)) for net, x in columns), ())
+
+
+# The buffer's pair with a static inverter on its own islands to the right,
+# MNI and MPI on one gate column. MN2's gate runs under Y_N on a strap to
+# that column, so A has its one contact there. A_N is shut in by Y and Y_N
+# as in the buffer and reaches the inverter's A_N column on a met1 wire
+# along the 1.19 um track. The inverter stands 0.27 um clear of Y_N, and
+# A's li1 reaches right, so that the mcons of Y_N and A land clear of the
+# landing pad of that wire.
+CMOS2AD_1 = Plan(
+    sites=6,
+    nfets=(Contact("Y", 0.295), Gate("MN1", 0.51), Contact("VGND", 0.75), Gate("MN2", 0.99),
+           Contact("Y_N", 1.205), Contact("A_N", 1.99), Gate("MNI", 2.205), Contact("VGND", 2.42)),
+    pfets=pair(0.295, 1.205) + (Contact("A_N", 1.99), Gate("MPI", 2.205), Contact("VPWR", 2.42)),
+    pads=(Pad("MN1", 0.51, LOW), Pad("MNI", 2.33, LOW, joins=("MPI", "MN2")),
+          Pad("MP2", 0.51, UPPER), Pad("MP1", 1.55, UPPER)),
+    li1=PAIR_LI1 + bent("A_N", 0.51, 0.85) + (
+        ("Y_N", 1.12, FOOT, 1.635, KNEE),
+        column("Y_N", 1.55, FOOT, CLIMB),
+        column("A_N", 1.99, FOOT, HEAD),
+        ("A", 2.245, N_PAD[0], 2.585, P_PAD[1])),
+    crossing=crossing(1.55),
+    labels=(("A", 2.33, 1.00), ("Y", 0.17, 1.00), ("Y_N", 1.55, 1.00), ("PC", 0.75, 2.21)),
+    poly=through(("A", 2.205)) + run("A", (0.99, N_TOP), (0.99, UNDER), (2.205, UNDER)),
+    wires=(("A_N", ((0.85, TRACKS[3]), (1.99, TRACKS[3]))),),
+)
+
+# Two NOR gates on shared gate columns A_N, QB, Q, A, then the output
+# inverter. The p row parts between the NOR gates, where Q and QB have
+# their p contacts. Q runs out low to the Q gate and over the top to its
+# p contact, QB crosses between them to the QB gate of the first NOR, so
+# the latch closes on li1 alone. QB reaches the inverter's gate along the
+# band track over the A column, which leaves the inverter a wide VGND
+# contact.
+AD2CMOS_1 = Plan(
+    sites=8,
+    nfets=(Contact("VGND", 0.295), Gate("MN1", 0.51), Contact("Q", 0.725), Gate("MN2", 0.94),
+           Contact("VGND", 1.415), Gate("MN4", 1.89), Contact("QB", 2.105), Gate("MN3", 2.32),
+           Contact("VGND", 2.60), Gate("MN5", 2.895), Contact("Y", 3.125)),
+    pfets=(Contact("VPWR", 0.295), Gate("MP1", 0.51), Gate("MP2", 0.94), Contact("Q", 1.155),
+           Contact("QB", 1.675), Gate("MP4", 1.89), Gate("MP3", 2.32), Contact("VPWR", 2.60),
+           Gate("MP5", 2.895), Contact("Y", 3.125)),
+    pads=(Pad("MN1", 0.34, LOW, joins=("MP1",)), Pad("MN4", 1.70, LOW, joins=("MP4",)),
+          Pad("MN3", 2.445, LOW, joins=("MP3",)), Pad("MP2", 1.10, UPPER, joins=("MN2",)),
+          Pad("MP5", 2.785, UPPER, joins=("MN5",))),
+    li1=(column("A_N", 0.34, N_PAD[0], P_PAD[1]),
+         ("Q",  0.64,  FOOT,      0.81,  TRACK[1]),
+         ("Q",  0.64,  TRACK[0],  1.24,  TRACK[1]),
+         ("Q",  1.07,  TRACK[0],  1.24,  HEAD),
+         ("Q",  0.64,  N_PAD[0],  1.785, N_PAD[1]),
+         ("QB", 1.015, P_PAD[0],  2.19,  P_PAD[1]),
+         ("QB", 1.59,  P_PAD[0],  1.76,  HEAD),
+         ("QB", 2.02,  FOOT,      2.19,  TRACK[1]),
+         ("QB", 2.02,  TRACK[0],  2.87,  TRACK[1]),
+         ("QB", 2.70,  P_PAD[0],  2.87,  TRACK[1]),
+         column("A", 2.445, N_PAD[0], P_PAD[1]),
+         column("Y", 3.125, FOOT, HEAD)),
+    crossing=(),
+    labels=(("A_N", 0.34, 1.00), ("A", 2.445, 1.00), ("Y", 3.125, 1.00)),
+    poly=through(("A_N", 0.51), ("QB", 0.94), ("Q", 1.89), ("A", 2.32), ("QB", 2.895)),
+)
+
 PLANS = {
     "el_ecrl_buf_1":   BUF_1,
     "el_ecrl_nand2_1": NAND2_1,
+    "el_ecrl_xor2_1":  XOR2_1,
+    "el_cmos2ad_1":    CMOS2AD_1,
+    "el_ad2cmos_1":    AD2CMOS_1,
 }
 
 
@@ -227,15 +391,31 @@ def side_net(row, index, step, devices):
     return shared.pop()
 
 
+def islands(row):
+    """A row split into diffusion islands; two contacts side by side part them."""
+    parts = [[row[0]]]
+    for before, item in zip(row, row[1:]):
+        if isinstance(before, Contact) and isinstance(item, Contact):
+            parts.append([])
+        parts[-1].append(item)
+    return parts
+
+
 def check_plan(cell, plan):
     devices = {device.name: device for device in cell.devices}
     seen = []
+    reach = CONTACT / 2 + DIFF_ENCLOSURE
     for row, model in ((plan.nfets, NFET), (plan.pfets, PFET)):
         xs = [item.x for item in row]
         if xs != sorted(xs):
             raise DrawError(f"{cell.name}: a row is not in left to right order")
         if not isinstance(row[0], Contact) or not isinstance(row[-1], Contact):
             raise DrawError(f"{cell.name}: a diffusion row must end in contacts")
+        for left, right in zip(islands(row), islands(row)[1:]):
+            gap = (right[0].x - reach) - (left[-1].x + reach)
+            if gap < DIFF_SPACE - 1e-9:
+                raise DrawError(f"{cell.name}: diffusion islands at {left[-1].x} and "
+                                f"{right[0].x} um stand {gap:.3f} um apart, under {DIFF_SPACE} um")
         for index, item in enumerate(row):
             if not isinstance(item, Gate):
                 continue
@@ -249,9 +429,14 @@ def check_plan(cell, plan):
             seen.append(item.device)
     if sorted(seen) != sorted(devices):
         raise DrawError(f"{cell.name}: the plan draws {sorted(seen)}, the cell has {sorted(devices)}")
-    padded = sorted(pad.device for pad in plan.pads)
+    padded = sorted(name for pad in plan.pads for name in (pad.device,) + pad.joins)
     if padded != sorted(devices):
         raise DrawError(f"{cell.name}: gate contacts on {padded}, one per device needed")
+    for pad in plan.pads:
+        for name in pad.joins:
+            if devices[name].gate != devices[pad.device].gate:
+                raise DrawError(f"{cell.name}: {name} joins the {devices[pad.device].gate} "
+                                f"contact of {pad.device} with its gate on {devices[name].gate}")
     labelled = sorted(net for net, _, _ in plan.labels)
     if labelled != sorted(cell.ports):
         raise DrawError(f"{cell.name}: labels {labelled}, ports {sorted(cell.ports)}")
@@ -268,6 +453,8 @@ class Canvas:
         self.shapes = {}
         self.texts = []
         self.nets = []            # (net, li1 box)
+        self.gates = []           # (device, probe inside its channel)
+        self.pads = []            # (net, licon box on poly)
 
     def rect(self, layer, left, bottom, right, top, net=None):
         box = db.Box(um(left), um(bottom), um(right), um(top))
@@ -281,25 +468,28 @@ class Canvas:
         return result
 
 
-def draw_row(canvas, row, bottom, licon, grounded):
+def draw_row(canvas, row, bottom, licon, rail):
     """Diffusion, gates and contacts of one row; gate ends by device."""
     reach = CONTACT / 2 + DIFF_ENCLOSURE
     top = bottom + CHANNEL
-    canvas.rect(DIFF, row[0].x - reach, bottom, row[-1].x + reach, top)
+    for island in islands(row):
+        canvas.rect(DIFF, island[0].x - reach, bottom, island[-1].x + reach, top)
     ends = {}
     for item in row:
         if isinstance(item, Gate):
             ends[item.device] = (item.x, bottom - GATE_EXTENSION, top + GATE_EXTENSION)
             canvas.rect(POLY, item.x - GATE_LENGTH / 2, bottom - GATE_EXTENSION,
                         item.x + GATE_LENGTH / 2, top + GATE_EXTENSION)
+            canvas.gates.append((item.device, db.Box(um(item.x) - 1, um(bottom), um(item.x) + 1, um(top))))
             continue
         half = CONTACT / 2
         canvas.rect(LICON1, item.x - half, licon, item.x + half, licon + CONTACT)
 
-        # A ground contact drops straight onto the rail
-        if grounded and item.net == "VGND":
-            canvas.rect(LI1, item.x - half - LI1_END, RAIL_LI1,
-                        item.x + half + LI1_END, licon + CONTACT, item.net)
+        # A supply contact runs straight onto its rail
+        net, edge = rail
+        if item.net == net:
+            canvas.rect(LI1, item.x - half - LI1_END, min(edge, licon),
+                        item.x + half + LI1_END, max(edge, licon + CONTACT), item.net)
         else:
             canvas.rect(LI1, item.x - half, licon - LI1_END,
                         item.x + half, licon + CONTACT + LI1_END, item.net)
@@ -324,6 +514,7 @@ def draw_pad(canvas, pad, end, net):
 
     bottom, ceiling = PAD_LI1[pad.level]
     canvas.rect(LI1, pad.x - half, bottom, pad.x + half, ceiling, net)
+    canvas.pads.append((net, db.Box(um(pad.x - half), um(pad.level), um(pad.x + half), um(top))))
 
 
 def draw_crossing(canvas, crossing):
@@ -346,20 +537,23 @@ def render(cell, plan):
     devices = {device.name: device for device in cell.devices}
     canvas = Canvas(plan.sites * SITE)
 
-    ends = draw_row(canvas, plan.nfets, N_BOTTOM, N_LICON, True)
-    ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, False))
+    ends = draw_row(canvas, plan.nfets, N_BOTTOM, N_LICON, ("VGND", RAIL_LI1))
+    ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, ("VPWR", HEIGHT - RAIL_LI1)))
     for pad in plan.pads:
         draw_pad(canvas, pad, ends[pad.device], devices[pad.device].gate)
+    for net, left, bottom, right, top in plan.poly:
+        canvas.rect(POLY, left, bottom, right, top)
     for net, left, bottom, right, top in plan.li1:
         canvas.rect(LI1, left, bottom, right, top, net)
-    if plan.crossing:
-        draw_crossing(canvas, plan.crossing)
+    for wire in ((plan.crossing,) if plan.crossing else ()) + plan.wires:
+        draw_crossing(canvas, wire)
     for net, x, y in plan.labels:
         canvas.texts.append((net, x, y))
         canvas.nets.append((net, db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1)))
 
     check_sides(cell.name, canvas)
     check_nets(cell.name, canvas)
+    check_gates(cell, canvas, plan)
     return canvas
 
 
@@ -413,8 +607,40 @@ def check_nets(name, canvas):
                 raise DrawError(f"{name}: li1 shorts {owner[group]} to {net}")
             groups.setdefault(net, set()).add(group)
     for net, found in sorted(groups.items()):
-        if net != "VGND" and len(found) != 1:
+        if net not in ("VGND", "VPWR") and len(found) != 1:
             raise DrawError(f"{name}: net {net} lies on {len(found)} separate li1 pieces")
+
+
+def check_gates(cell, canvas, plan):
+    """Each piece of poly carries one gate net to a contact on that net,
+    and the poly a plan draws lies on a gate of the net it names."""
+    devices = {device.name: device for device in cell.devices}
+    pieces = list(canvas.region(POLY).each())
+
+    def piece_of(box):
+        return [index for index, piece in enumerate(pieces)
+                if db.Region(piece).interacting(db.Region(box)).count()]
+
+    nets, contacts = {}, {}
+    for device, probe in canvas.gates:
+        for index in piece_of(probe):
+            nets.setdefault(index, set()).add(devices[device].gate)
+    for net, box in canvas.pads:
+        for index in piece_of(box):
+            contacts.setdefault(index, set()).add(net)
+    for index, carried in sorted(nets.items()):
+        if len(carried) != 1:
+            raise DrawError(f"{cell.name}: poly joins the gate nets {sorted(carried)}")
+        found = contacts.get(index, set())
+        if found != carried:
+            raise DrawError(f"{cell.name}: the poly of gate net {next(iter(carried))} reaches "
+                            f"contacts on {sorted(found) or 'no net'}")
+    for net, left, bottom, right, top in plan.poly:
+        for index in piece_of(db.Box(um(left), um(bottom), um(right), um(top))):
+            if index not in nets:
+                raise DrawError(f"{cell.name}: a {net} strap touches no gate")
+            if nets[index] != {net}:
+                raise DrawError(f"{cell.name}: a {net} strap lies on {' and '.join(sorted(nets[index]))} poly")
 
 
 # ----------------------------------------------------------------------
