@@ -93,6 +93,8 @@ el_cmos2ad_1 takes a static CMOS level on A and makes the complement A_N inside 
 
 The transistors follow A for as long as PC is high, since A_N and A drive the two trees directly. A move of A in that time flips the outputs while the next stage holds, and an ECRL gate in hold takes the opposite pair. A move during PC's fall flips what is left of the high output in the same way. The hold of A therefore lasts from PC's rise to the end of PC's fall, and A may move only while PC is low. The model marks a move while PC is high with x, and the hold of section 7 covers the fall.
 
+The tree of the low output holds it at VGND from the move of A on, so el_cmos2ad_1 has no dip. On the extracted cell at tt_025C_1v80 with the 25 ns ramp and 2 fF, the output that fell kept 0.789 V to 0.797 V as PC reached 0 V and 0.743 V a quarter period later, and the low output stayed within 1 mV of VGND. test_residual_of_the_converter_reads_0_and_its_low_output_stays_at_vgnd in tests/test_energy.py printed these levels and holds the residual below 0.6 vdd.
+
 2. Liberty cell
 ===============
 
@@ -270,7 +272,7 @@ The chosen form also passes logic and liberty on el_ecrl_nand2_1 at both corners
 
 A Verilog model that stores x on a null pair passed logic with legal and precharge. With the vectors it failed, "the model gives x in 5 steps where Liberty's function gives a level". signoff logic therefore does not guard row R2 under the chosen keys, and the Icarus chain of section 3 does.
 
-The form of el_cmos2ad_1 was chosen by the runs below. el_cmos2ad_1 had no layout yet, so signoff could not extract it. Each run was ``signoff run CONFIG --only logic,liberty,arcs`` on a scratch configuration of kind models, which simulated a stand-in netlist written from the cell table with a few fF of wiring capacitance. The tables were characterised by ``eladia char`` on that netlist at tt_025C_1v80 and ss_100C_1v60, and the configuration named hold under models.differs as signoff/eladia.toml does. Kind models only notes a missing arc where kind cells fails it, so the chosen form is to be run again in signoff/eladia.toml on the extracted netlist.
+The form of el_cmos2ad_1 was chosen by the runs below. Each was ``signoff run CONFIG --only logic,liberty,arcs`` on a copy of signoff/eladia.toml in which only the stimulus of el_cmos2ad_1, its stored bit in both Liberty files and its Verilog model were changed. The netlist was the one that ``signoff extract`` wrote from the first drawing of the cell, and the tables came from ``eladia char`` on it. The counts are the items of el_cmos2ad_1 at tt_025C_1v80 and ss_100C_1v60 together.
 
 .. list-table::
    :header-rows: 1
@@ -281,37 +283,41 @@ The form of el_cmos2ad_1 was chosen by the runs below. el_cmos2ad_1 had no layou
      - logic
      - liberty
      - arcs
-     - What signoff said
+     - What signoff said of el_cmos2ad_1
    * - own vectors
      - ff
      - x on a move while PC is high
-     - pass, 8 of 8
-     - pass, 15 of 15
-     - pass, 86 of 86
+     - pass, 8 of 8, 11 steps each
+     - pass, 11 of 11
+     - pass, 64 of 64
      - "constraints were not simulated, which takes a Liberty function that is read here, and no vectors"
    * - precharge
      - latch, enable PC
      - transparent while PC is high
-     - pass, 8 of 8
-     - pass, 15 of 15
-     - fail, 88 of 90
-     - the hold of A falling at the 3 ns slew, 52.5 ns, "in ngspice the cell still loses its value at 5.512e+04 ps", at both corners, and the setup and hold of A rising "not simulated, since no allowed input sequence shows them"
+     - pass, 8 of 8, 16 steps each
+     - pass, 11 of 11
+     - pass, 66 of 66
+     - the setup of A falling at the 3 ns slew met, and the setup of A rising "not simulated, since no allowed input sequence shows them"
    * - precharge
      - latch, enable PC
      - x on a move while PC is high
-     - pass, 8 of 8
-     - pass, 15 of 15
-     - fail, 88 of 90
-     - as above, and logic left out the steps that the model gives as x
+     - pass, 8 of 8, 16 steps each
+     - pass, 11 of 11
+     - pass, 66 of 66
+     - as above
    * - precharge
      - ff
      - x on a move while PC is high
-     - fail, 4 of 8
-     - pass, 15 of 15
-     - fail, 90 of 94
-     - "4 of 20 steps differ; first at step 2, after A=0 PC=0, then A=0 PC=1, then A=1 PC=1: 1.800 V after 8.49 ns, and the model says 0", and the hold of both edges of A as above
+     - fail, 4 of 8, 4 of 20 steps differ
+     - pass, 11 of 11
+     - pass, 68 of 68
+     - "4 of 20 steps differ; first at step 2, after A=0 PC=0, then A=0 PC=1, then A=1 PC=1: 1.800 V after 8.71 ns, and the model says 0"
 
-Own vectors with the ff form passed everything and was kept. The last row is the failure that review finding T4 foresaw. In every form with precharge, signoff's arcs check of hold under models.differs held PC high from its last rise to the end of the run, so A moved while PC was still high at any hold. No finite hold of a cell that follows its input while PC is high can pass that check. Under own vectors signoff simulates no constraint of el_cmos2ad_1, and tests/test_hold.py replays its setup and hold instead (section 7).
+The last row is the failure that review finding T4 foresaw. Own vectors with the ff and the latch with precharge both passed at both corners, and own vectors with the ff was kept for three reasons. The latch tells a timing tool that A may arrive while PC is high and pass to Y, which is the corruption of section 1, while the ff states the window in which A must stand. The ECRL gates are written as ff too, so every stage of a chain is timed alike. In both latch rows logic judged 16 of the 20 steps of its walk, the same with either model, so the x that the second model gives on a late move was never compared with the transistors.
+
+With precharge, signoff simulated the setup of A falling at the 3 ns slew and found the table's -389.2 ps at tt and -21.08 ps at ss between an offset that works and one that is disturbed. With the ff it simulated the setup of A rising at the 7 ns slew as well, -2398 ps at tt and -1628 ps at ss, with the same result. Under own vectors signoff simulates no constraint of el_cmos2ad_1, and tests/test_hold.py replays its setup and hold instead (section 7).
+
+Before the layout existed, the same four forms were run on a configuration of kind models with a stand-in netlist written from the cell table. There signoff checked the hold under models.differs for being long enough, and it held PC high from its last rise to the end of the run, so every form with precharge failed the hold of A falling with "in ngspice the cell still loses its value at 5.512e+04 ps". Kind cells leaves such a hold out, as the runs above show.
 
 6. What signoff arcs asks of the tables
 =======================================
@@ -385,7 +391,7 @@ tests/test_hold.py replays the hold in a deck of plain sources with a 20 ps step
 
 A static input has no null. Its delay, energy and capacitance runs hold A through each period and move it at the start of wait, and every one of them runs three periods. The setup search gives A an edge as long as PC's ramp, because signoff reads a constraint table with the data at the slew of the related pin. The hold of A at the 15 ns slew is 50 ns plus 12.5 ns, 62.5 ns. It is a figure of the period, not of the cell. A static driver in a block meets it by moving A only while its PC is low.
 
-tests/test_hold.py replays the hold of A of el_cmos2ad_1 in a deck of plain sources at 0.3 ns and 15 ns on both edges, with A's edge as long as PC's ramp. A move at the figure leaves the output set to 1 above 0.9 of vdd in hold and the output set to 0 below 0.1 of vdd until the next rise starts. A move 30% short of the figure, which lands while PC is high at 0.3 ns and while PC falls at 15 ns, flips them. The same deck moves A with a 0.5 ns edge in the middle of PC's high part and requires the outputs to cross within 0.5 ns, the time in which the circuit review saw el_cmos2ad_1 corrupted when A fell while PC was high. The file also replays the setup of A at the 15 ns slew on both edges, met 2% past the figure and missed 10% short of it, because signoff simulates no constraint of that cell.
+tests/test_hold.py replays the hold of A of el_cmos2ad_1 in a deck of plain sources at 0.3 ns and 15 ns on both edges, with A's edge as long as PC's ramp. A move at the figure leaves the output set to 1 above 0.9 of vdd in hold and the output set to 0 below 0.1 of vdd until the next rise starts. A move 30% short of the figure, which lands while PC is high at 0.3 ns and while PC falls at 15 ns, flips them. The same deck moves A with a 0.5 ns edge in the middle of PC's high part and requires the outputs to cross within 0.5 ns, the time in which the circuit review saw el_cmos2ad_1 corrupted when A fell while PC was high. The file also replays the setup of A at the 15 ns slew on both edges, met 2% past the figure and missed 10% short of it, because signoff simulates no constraint of that cell. On the extracted netlist, ``build/venv/bin/python -m pytest -q -rP tests/test_hold.py -k "static or move"`` printed the outputs reading the opposite pair 281 ps after A rose and 350 ps after it fell, at both slews, and replayed setups of -5.657 ns for A rising and -4.957 ns for A falling.
 
 The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are listed below. They come from the build/lib files of the ``make library`` run on the layouts drawn for pin access.
 
@@ -433,6 +439,69 @@ The figures of one grid point, a 3 ns PC slew and 2 fF on each output, are liste
      - 8.98
      - 9.64
 
+The same grid point of el_ecrl_xor2_1 and el_cmos2ad_1 is listed below. It comes from the build/lib files of one characterisation of the five laid-out cells at both corners, in a pool of two workers, on the netlists that ``signoff extract`` wrote from the first drawing of both cells. The figures of el_ecrl_buf_1 and el_ecrl_nand2_1 in the same files equal those of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - el_ecrl_xor2_1 tt
+     - el_cmos2ad_1 tt
+     - el_ecrl_xor2_1 ss
+     - el_cmos2ad_1 ss
+   * - Y cell_rise (ns)
+     - 1.215
+     - 1.072
+     - 1.622
+     - 1.451
+   * - Y rise_transition (ns)
+     - 0.732
+     - 0.749
+     - 0.654
+     - 0.587
+   * - Y cell_fall (ns)
+     - 2.642
+     - 1.747
+     - 9.202
+     - 5.315
+   * - Y fall_transition (ns)
+     - 2.250
+     - 2.102
+     - 3.641
+     - 3.241
+   * - A capacitance (fF)
+     - 1.899
+     - 2.587
+     - 1.876
+     - 2.519
+   * - PC capacitance (fF)
+     - 3.110
+     - 2.233
+     - 3.032
+     - 2.220
+   * - energy per cycle, data toggling (fJ)
+     - 8.69
+     - 8.59
+     - 8.45
+     - 7.87
+   * - A setup_rising, A rising (ns)
+     - -0.469
+     - -0.819
+     - -0.269
+     - -0.429
+   * - A setup_rising, A falling (ns)
+     - -0.671
+     - -0.389
+     - -0.361
+     - -0.021
+   * - A hold_rising (ns)
+     - 1.022
+     - 52.5
+     - 1.711
+     - 52.5
+
+In the same run the energy figure and the sum over the devices differed by -0.43% to +1.53% for el_ecrl_xor2_1 and by -2.39% to -1.57% for el_cmos2ad_1, over every slew, toggling sequence and corner.
+
 tests/test_figures.py characterises el_ecrl_buf_1 again at tt_025C_1v80 on every slew and the two lightest loads, which keeps the settling time and the charges on the same runs as the full grid. Its delay, transition, capacitance and leakage figures must meet lib/eladia__tt_025C_1v80.lib within 0.01%. The test also compares the leakage of one PC-high state, within 1%, with an operating point from a deck of its own, and the settling time with four delays and five transitions of the slowest arc at the first slew.
 
 The delay tables take only held input states, which are what signoff drives. In the same run, with the four-phase return to null, the rise is up to 12.3% slower at tt and 17.6% slower at ss than the table at 2 fF. Those runs are kept in build/char/C/details.json and not in the Liberty file.
@@ -443,7 +512,7 @@ The internal power of PC is the energy of the cell on its own bench, driven by i
 
 tests/test_energy.py compares the energy at one point with a second simulation. At el_ecrl_buf_1, tt_025C_1v80, a 15 ns PC slew and 2 fF, the Liberty file gives 14.25 fJ per cycle. A deck with ideal sources that the test writes itself, integrated by ngspice's own measure, gives 14.41 fJ, and the test holds the two within 3%. The hand figure of the residual and of the turn-on step, from the extracted capacitance of each output plus its load and from the levels of the same deck, is 2.84 fJ. These figures were printed by ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k second_simulation`` on the layouts drawn for pin access. The rest lies outside the formula. It includes the current of the pull-up whose gate is the low output below VGND, which opens before the rising output turns on and conducts into the output that its tree holds at VGND. The hand figure is therefore held only as a lower bound.
 
-The same file compares the energy of el_cmos2ad_1 at tt_025C_1v80, a 15 ns PC slew and 2 fF with a deck of its own in the same way, within 3%. The energy that deck draws from VPWR must exceed C vdd^2 / 2 of A_N, its extracted capacitance and the gate of MN1, which the static inverter charges once in two periods.
+The same file compares the energy of el_cmos2ad_1 at tt_025C_1v80, a 15 ns PC slew and 2 fF with a deck of its own in the same way, within 3%. The energy that deck draws from VPWR must exceed C vdd^2 / 2 of A_N, its extracted capacitance and the gate of MN1, which the static inverter charges once in two periods. ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k converter`` printed 7.600 fJ from the Liberty file against 7.631 fJ from the second deck, of which VPWR gave 3.452 fJ against the bound of 2.307 fJ.
 
 The same file runs two known capacitors on the cell's bench through the energy code. 10 fF charged from VPWR in one period and emptied in the next gives 16.02 fJ per cycle against CV^2/2 of 16.2 fJ, and the test holds it within 3%. 10 fF charged and recovered through 10 kOhm by the 25 ns PC ramps gives 0.248 fJ against 2(RC/T)CV^2 of 0.26 fJ for a ramp time T, and the test holds it within 5%. The energy drawn from PC alone would be about 16 fJ. ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py`` prints the figures of this paragraph.
 

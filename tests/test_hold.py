@@ -390,6 +390,7 @@ def test_hold_is_met_just_past_it_and_missed_well_short_of_it(case, characterise
 
 CONVERTER = "el_cmos2ad_1"
 SETTLED   = 0.1         # of vdd: the output set to 0 stays below this
+FLIPPED   = 0.5         # of vdd: the output set to 0 this far above the other reads as the opposite pair
 SHORT     = 0.3         # share of the hold by which a move comes too early
 NEXT      = 225e-9      # start of PC's third rise, the end of the record
 REVIEW    = 0.5e-9      # the circuit review saw the outputs corrupted this soon
@@ -468,10 +469,13 @@ def stands(wave, index, move):
 
 
 def corrupted_after(wave, index, move):
-    """Time from the middle of A's edge to the outputs crossing, or None."""
+    """Time from the middle of A's edge to the outputs reading the opposite pair, or None.
+
+    Both outputs low, as after the PC fall, is no corruption.
+    """
     high, low = pins(index, move.level)
     difference = char.Wave(wave.time, {"d": [a - b for a, b in zip(wave[high], wave[low])]})
-    crossed = char.crossing(difference, "d", 0.0, False, move.time - (move.edge or move.ramp), RISE)
+    crossed = char.crossing(difference, "d", -FLIPPED * VDD, False, move.time - (move.edge or move.ramp), RISE)
     return None if crossed is None else crossed - move.time
 
 
@@ -520,7 +524,7 @@ def test_a_move_while_pc_is_high_corrupts_the_outputs_at_once(slew, level, stati
     _, _, _, (halfway, index) = found[(slew, level)]
     delay = corrupted_after(wave, index, halfway)
     print(f"slew {slew * 1e9:g} ns, A {'falls' if level else 'rises'} at {halfway.time * 1e9:.2f} ns: "
-          f"outputs cross {delay * 1e12:.0f} ps later")
+          f"outputs read the opposite pair {delay * 1e12:.0f} ps later")
     assert delay is not None and 0 < delay < REVIEW
     assert not stands(wave, index, halfway)
 
