@@ -594,14 +594,14 @@ The Liberty cell is a latch with preset and clear and no enable. Its groups are 
 
 The Verilog model takes A while the pair is valid and holds on null, x and z. With both rails high it holds, where the transistors set Y. Its specify block gives (A => Y) the largest entry of the preset's cell_rise and (A_N => Y) the largest entry of the clear's cell_fall. The delays at the slow end of the index are negative, which a specify path cannot take, and the writer stops on a negative entry.
 
-signoff drives the cell with ``legal = "!(A & A_N)"`` and no precharge. In the runs of section 10 its logic check walked A and A_N through 00, 10, 00, 10, 00, 01, 00, 10, 00, 01, 00, 01, so Y was judged after a null pair from both states. It judged 11 steps, all but the first at power-up, so the cell needed no ``start`` key.
+signoff drives the cell with ``legal = "!(A & A_N)"`` and no precharge. In the stand-in runs of section 10 and in the run on the extracted layout, its logic check walked A and A_N through 00, 10, 00, 10, 00, 01, 00, 10, 00, 01, 00, 01, so Y was judged after a null pair from both states. It judged 11 steps at each corner, all but the first at power-up, so the cell needed no ``start`` key.
 
 10. Runs behind the sense latch's form
 ======================================
 
-signoff's logic and arcs need the cell's layout, and it was not drawn yet. ``signoff run signoff/eladia.toml --only logic,arcs`` stopped on el_ad2cmos_1 with "layout of el_ad2cmos_1: there is no file cells/el_ad2cmos_1/el_ad2cmos_1.mag", also with ``extracted`` set. The forms were therefore tried with ``signoff run CONFIG --only logic,liberty,arcs`` on a configuration of kind models that names el_ad2cmos_1 alone, with ``legal = "!(A & A_N)"``, the stand-in netlist of section 11 and a Liberty file of the latch alone at each corner. That configuration was written for these runs and is not kept. Kind models also checks one point between grid points, which kind cells does not.
+The form of the cell's Liberty groups was chosen before the layout was drawn, on a stand-in netlist. It held the schematic's devices with the source and drain areas of the extracted ECRL cells and 2.87 fF of wiring capacitance set by hand. Each form was tried with ``signoff run CONFIG --only logic,liberty,arcs`` on a configuration of kind models that named el_ad2cmos_1 alone, with ``legal = "!(A & A_N)"``, the stand-in netlist and a Liberty file of the latch alone at each corner. That configuration was written for these runs and is not kept. Kind models also checks one point between grid points, which kind cells does not.
 
-The forms tried and what signoff said are listed below. Every form passed liberty, 15 of 15 items. Logic does not read the internal power, and it passed 11 steps at each corner in every run that included it.
+The forms tried on the stand-in netlist and what signoff said are listed below. Every form passed liberty, 15 of 15 items. Logic does not read the internal power, and it passed 11 steps at each corner in every run that included it.
 
 .. list-table::
    :header-rows: 1
@@ -631,7 +631,29 @@ The forms tried and what signoff said are listed below. Every form passed libert
      - pass, 32 of 32
      - nothing
 
-signoff simulates the energy of a rail as that rail's rise and fall with Y standing, and the energy of Y as a set and a clear. The third form books each where signoff looks for it and was kept with the densest index. In these runs signoff compared energy at one grid point, a slew of 0.3 ns and 0.5 fF, so the energy at 15 ns is checked in the project (section 12).
+signoff simulates the energy of a rail as that rail's rise and fall with Y standing, and the energy of Y as a set and a clear. The third form books each where signoff looks for it and was kept with the densest index.
+
+The chosen form then passed logic, liberty and arcs for el_ad2cmos_1 at tt_025C_1v80 and ss_100C_1v60 in ``signoff run signoff/eladia.toml`` on main. That run extracted the layout itself and read the Liberty files of the ``make library`` run of section 11. Its configuration is of kind cells, so arcs compared grid points only. The items of el_ad2cmos_1 in its report are listed below, both corners together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Items passed
+     - What signoff said
+   * - logic
+     - 4 of 4
+     - the Liberty function and the Verilog model each agree with the transistors over 11 steps at each corner
+   * - liberty
+     - 11 of 11
+     - pins, area, tables, senses and complete arcs at each corner, with 10.01 um2 in both Liberty and LEF, and the specify block
+   * - arcs
+     - 24 of 24
+     - at each corner the leakage of two states and their mean, the capacitance of A and A_N, the energy of A, A_N and Y, and the delay and slew of both arcs
+
+The delays and slews that arcs compared lay within 0.3 ps of ngspice, for instance 185.5 ps against 185.4 ps for the rise from A at tt, 5 ns and 2 fF. The energy of Y was 30.84 fJ against 26.71 fJ in ngspice at tt and 25.01 fJ against 21.84 fJ at ss. The only note of the three checks that names el_ad2cmos_1 lists it among the cells run with the configured legal. The checks stay open for the library on items of other cells.
+
+In the stand-in runs and on the extracted layout alike, signoff compared energy at one grid point, a slew of 0.3 ns and 0.5 fF, so the energy at 15 ns is checked in the project (section 12).
 
 11. Sense latch characterisation
 ================================
@@ -664,9 +686,9 @@ eladia.sense characterises el_ad2cmos_1, and ``eladia char`` hands it every cell
    * - energy check
      - at every slew, the energy of a whole run at 2 fF held within 5% of the sum over the cell's own devices, less what the rails give
 
-An ECRL gate drives the pair, and its rails ramp with its PC over up to 25 ns. Past about 2 ns of slew the latch trips before the rail reaches its middle, and the delay falls and turns negative at tt. The index is therefore denser than the library's. The two set-ups of the state gave delays within 0.2 ps of each other at every point of both corners, since one state leads to each arc.
+An ECRL gate drives the pair, and its rails ramp with its PC over up to 25 ns. Once the ramp is slow enough the latch trips before the rail reaches its middle, and the delay falls. At tt and 2 fF the delay from A peaks at 2 ns of slew and turns negative between 8 ns and 10 ns. At ss and 2 fF it peaks between 8 ns and 10 ns and stays positive. The index is therefore denser than the library's. The two set-ups of the state gave delays within 0.13 ps of each other at every point at tt and within 0.28 ps at ss, since one state leads to each arc.
 
-The figures below come from a stand-in netlist, because the layout was not drawn yet. It holds the schematic's devices with the source and drain areas of the extracted ECRL cells and 2.87 fF of wiring capacitance set by hand. The run was ``char.characterise`` for el_ad2cmos_1 at tt_025C_1v80 and ss_100C_1v60 in one pool of two workers, and these figures will be measured again on the extracted layout. The figures at 2 fF are listed below.
+The figures below come from the build/lib and build/char files of the ``make library`` run on main whose Liberty files are identical to the committed ones. It characterised el_ad2cmos_1 at tt_025C_1v80 and ss_100C_1v60 on the netlist that ``signoff extract`` wrote from the layout of eight sites, which holds 4.66 fF of wiring capacitance. The figures at 2 fF are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -677,44 +699,74 @@ The figures below come from a stand-in netlist, because the layout was not drawn
      - ss, 3 ns
      - ss, 15 ns
    * - Y cell_rise from A (ns)
-     - 0.225
-     - -0.622
-     - 0.669
-     - 0.779
+     - 0.263
+     - -0.532
+     - 0.722
+     - 0.924
    * - Y rise_transition (ns)
-     - 0.112
-     - 0.198
-     - 0.157
-     - 0.311
+     - 0.114
+     - 0.226
+     - 0.156
+     - 0.339
    * - Y cell_fall from A_N (ns)
-     - 0.287
-     - -0.629
-     - 0.824
-     - 0.796
+     - 0.340
+     - -0.532
+     - 0.913
+     - 0.946
    * - Y fall_transition (ns)
-     - 0.054
-     - 0.060
-     - 0.090
-     - 0.095
+     - 0.058
+     - 0.066
+     - 0.097
+     - 0.104
    * - internal power of Y, rise (fJ)
-     - 14.97
-     - 23.44
-     - 10.92
-     - 12.77
+     - 16.27
+     - 24.99
+     - 11.99
+     - 13.79
    * - internal power of Y, fall (fJ)
-     - 15.28
-     - 23.22
-     - 11.08
-     - 12.85
+     - 16.80
+     - 24.92
+     - 12.30
+     - 14.03
 
-The capacitance of A and A_N is 1.295 fF at tt and 1.252 fF at ss. The leakage is 4.23 pW set and 8.23 pW cleared at tt, and 6.00 pW to 7.16 pW at ss. The energy of a rail pulse that leaves Y standing is below 0.002 fJ at every slew, which is within the integration's resolution, and some entries come out slightly negative. In the same run the energy check differed by -2.35% to -0.79% at tt and -2.42% to -1.20% at ss.
+The capacitance and leakage of the same run are listed below.
 
-tests/test_sense.py measures the cell again at tt on the first and last slew and the two lightest loads. It compares the leakage of both null states with an operating point of a deck of its own, in which a nodeset picks the state, within 1%. The run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py -k operating_point`` gave 4.2304 pW against 4.2302 pW set and 8.2278 pW against 8.2275 pW cleared. The same file drives the latch at tt and ss with the pair at the levels of a chain, the rail that was high at 0.77 V and the other at -0.43 V between valid pairs, over the values 0, 1, 1, 0, 0, 1, 0. Y stood at its rail at the end of every null interval.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - capacitance of A (fF)
+     - 1.622
+     - 1.580
+   * - capacitance of A_N (fF)
+     - 1.491
+     - 1.448
+   * - leakage, set with the pair valid (pW)
+     - 4.226
+     - 5.870
+   * - leakage, cleared with the pair valid (pW)
+     - 8.223
+     - 6.917
+   * - leakage, set with the pair null (pW)
+     - 4.230
+     - 5.963
+   * - leakage, cleared with the pair null (pW)
+     - 8.228
+     - 7.010
+   * - cell_leakage_power (pW)
+     - 6.227
+     - 6.440
+
+The energy of a rail pulse that leaves Y standing lies between -0.0008 fJ and 0.0018 fJ at every slew of both corners, which is within the integration's resolution, and some entries come out slightly negative. In the same run the energy check differed by -2.20% to -0.68% at tt and -2.27% to -1.06% at ss.
+
+tests/test_sense.py measures the cell again at tt on the first and last slew and the two lightest loads. In the run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py`` its delays at 0.3 ns and 15 ns and 2 fF, 0.192 ns and -0.532 ns from A and 0.343 ns and -0.532 ns from A_N, equal those of the Liberty files. The test compares the leakage of both null states with an operating point of a deck of its own, in which a nodeset picks the state, within 1%. The same run gave 4.2304 pW against 4.2298 pW set and 8.2275 pW against 8.2272 pW cleared. The file also drives the latch at tt and ss with the pair at the levels of a chain, the rail that was high at 0.77 V and the other at -0.43 V between valid pairs, over the values 0, 1, 1, 0, 0, 1, 0. In the same run Y read 0.000 V or 1.800 V at tt and 0.000 V or 1.600 V at ss at the end of every null interval, as the values ask.
 
 12. Energy of the sense latch
 =============================
 
-The energy per toggling cycle is the energy from VPWR over one set and one clear, each a PC period of the driving gate in which the rail ramps up in 25 ns, holds, ramps down in 25 ns and stays null. A pair that changes value every period costs half of it in each period. The figures at 2 fF, from the run of section 11, are listed below.
+The energy per toggling cycle is the energy from VPWR over one set and one clear, each a PC period of the driving gate in which the rail ramps up in 25 ns, holds, ramps down in 25 ns and stays null. A pair that changes value every period costs half of it in each period. The figures at 2 fF, from the ``make library`` run of section 11, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -726,21 +778,21 @@ The energy per toggling cycle is the energy from VPWR over one set and one clear
      - VPWR per toggling cycle (fJ)
    * - tt_025C_1v80
      - 15
-     - 30.83
-     - 22.31
-     - 53.14
+     - 31.68
+     - 24.73
+     - 56.40
    * - tt_025C_1v80
      - 0.3
-     - 21.13
-     - 13.16
-     - 34.29
+     - 21.97
+     - 15.52
+     - 37.49
    * - ss_100C_1v60
      - 15
-     - 18.64
-     - 12.09
-     - 30.73
+     - 19.10
+     - 13.83
+     - 32.93
 
-VPB gives -0.9 fJ in the set period and 0.9 fJ in the clear period, close to nothing over the cycle. Most of the energy at 15 ns goes in the two flips. While a rail rises slowly, its nfet pulls down a node of the latch that the two series hvt pull-ups still hold up, and their current flows through both until the latch trips.
+VPB gives -0.2 fJ in the set period and 0.2 fJ in the clear period at every slew and load of both corners, close to nothing over the cycle. Most of the energy at 15 ns goes in the two flips. While a rail rises slowly, its nfet pulls down a node of the latch that the two series hvt pull-ups still hold up, and their current flows through both until the latch trips.
 
 tests/test_sense.py checks the figure at tt_025C_1v80, 15 ns and 2 fF in two ways. A deck of its own drives the extracted latch through a clear, a set and a clear and lets ngspice integrate VPWR over the set and the clear. It must agree within 3%. The hand figure is
 
@@ -750,7 +802,7 @@ tests/test_sense.py checks the figure at tt_025C_1v80, 15 ns and 2 fF in two way
 
 The capacitance of each node is its wiring in the netlist plus Cox W L for each gate on it. Q_set and Q_clear are the crowbar charges, each the peak current of the pull-up pair that is overpowered, MP4 in the set and MP2 in the clear, times its width at half the peak. The formula leaves out junction and overlap capacitance, the recharge of the nodes between the series pull-ups, the inverter's own crowbar current and the charge that the rails couple in. It is held below the figure and within 30% of it, so a figure doubled or halved, or taken over one period, fails.
 
-The run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py -k second_simulation`` gave the results below.
+The run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py`` gave the results below.
 
 .. list-table::
    :header-rows: 1
@@ -758,18 +810,18 @@ The run ``build/venv/bin/python -m pytest -q -rP tests/test_sense.py -k second_s
    * - Quantity
      - Value
    * - figure, VPWR per toggling cycle
-     - 53.14 fJ
+     - 56.40 fJ
    * - second simulation
-     - 52.99 fJ
+     - 55.89 fJ
    * - hand figure
-     - 42.37 fJ
+     - 44.69 fJ
    * - switched capacitance, Q, QB, Y and the load
-     - 7.13 fF
+     - 7.85 fF
    * - crowbar charge by hand, set and clear
-     - 5.39 fC and 5.32 fC
+     - 5.49 fC and 5.20 fC
    * - crowbar charge integrated, set and clear
-     - 5.98 fC and 5.97 fC
+     - 6.08 fC and 6.07 fC
    * - delay from A at the same point, figure and second simulation
-     - -621.7 ps and -628.1 ps
+     - -531.7 ps and -535.2 ps
 
-The circuit review of the schematic gave about 8.5 fJ of short-circuit energy per toggling cycle at tt with 25 ns ramps. The same deck drives the schematic with no load and no wiring beside the extracted latch. It draws 36.56 fJ from VPWR per toggling cycle, of which 20.62 fJ is the integrated crowbar charge of the two pull-up pairs times VDD. The review's figure is therefore less than half of the simulated short-circuit energy, and the test holds the schematic's crowbar energy above twice the review's figure.
+The circuit review of the schematic gave about 8.5 fJ of short-circuit energy per toggling cycle at tt with 25 ns ramps. The same deck drives the schematic with no load and no wiring beside the extracted latch. It draws 36.54 fJ from VPWR per toggling cycle, of which 20.62 fJ is the integrated crowbar charge of the two pull-up pairs times VDD. The review's figure is therefore less than half of the simulated short-circuit energy, and the test holds the schematic's crowbar energy above twice the review's figure.
