@@ -96,7 +96,7 @@ The second review of the plan raised the cases below. Each stands in signoff/pen
      - Rule carried forward
    * - S1
      - el_cmos2ad_1 takes a static input that may go straight to the opposite level. A change after the outputs split but while PC is still high flips the pair under the next stage.
-     - Hold of el_cmos2ad_1's input lasts to the end of PC's falling ramp. The block's static inputs are constrained to match, and the Verilog model gives x on a violation. Step 3 builds the cell with this rule.
+     - Hold of el_cmos2ad_1's input lasts to the end of PC's falling ramp, 2 T/4 plus half the ramp after PC's 50% rise, and the Verilog model gives x on a violation. tests/test_hold.py replays the hold on the extracted cell at the 0.3 ns and 15 ns slews, and tests/test_verilog.py shows x from a move of A while PC is high. The notifier of the $setuphold is not exercised, because Icarus Verilog runs no timing check, and signoff/pending lists it as plan:case:cmos2ad_notifier. The block's constraint on its static inputs is step 5.
    * - S2
      - An energy window of one PC period holds only one edge of the hd cell, so the comparison is off by up to a factor of two.
      - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_energy.py fails for a single-period window or a missing halving. The hd cell's side of the comparison is step 4 and stands in signoff/pending.
@@ -184,9 +184,64 @@ The second round of the plan review raised the five rows below. A row whose part
      - el_cmos2ad_1 written as an ff can fail signoff logic and mislead the block, because a static input may rise while PC is high.
      - high
      - The cell is modelled as a latch enabled while PC is high, or driven by vectors in which A moves only while PC is low. The block's static inputs change only while pc0 is low.
-     - Step 3 builds the cell and step 5 the block. signoff/pending holds plan:case:cmos2ad_hold and the cell's rows.
+     - signoff logic, liberty and arcs pass on el_cmos2ad_1 at tt_025C_1v80 and ss_100C_1v60 with its own vectors, in which A moves only while PC is low, and an ff model. The latch form passed too, and an ff under precharge failed logic in 4 of 8 items, as the case says (eladia cell models, section 5). The block's function test is step 5.
    * - T5
      - el_ad2cmos_1 was never driven through a null pair at transistor level.
      - medium
      - legal = "!(A & A_N)" with no precharge, and a correct row that reads Y at the end of each null interval with the input rails at the levels seen in a chain.
-     - signoff/eladia.toml drives el_ad2cmos_1 with that legal and no precharge, and signoff logic then judges Y after a null pair from both states (eladia cell models, section 9). Until the layout lands, that check stands in signoff/pending and ran only on a stand-in netlist. tests/test_sense.py holds Y at its rail at the end of every null interval at tt and ss with the rail that was high at 0.77 V and the other at -0.43 V, and eladia char stops when Y leaves its rail a period after an edge. The correct row of the eval bench is step 4 and stands in signoff/pending as eladia:spec:*.
+     - signoff/eladia.toml drives el_ad2cmos_1 with that legal and no precharge, and signoff logic then judges Y after a null pair from both states (eladia cell models, section 9). It passes on the extracted layout at both corners. tests/test_sense.py holds Y at its rail at the end of every null interval at tt and ss with the rail that was high at 0.77 V and the other at -0.43 V, and eladia char stops when Y leaves its rail a period after an edge. The correct row of the eval bench is step 4 and stands in signoff/pending as eladia:spec:*.
+
+6. Circuit review of the three new schematics
+=============================================
+
+A circuit review of the schematics of el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1 reported the findings below. Each was to be seen again on the extracted netlists, and each row names the test or run that did so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Row
+     - Finding
+     - Severity
+     - Seen again on the extracted cells
+     - Covered by
+   * - C1
+     - Every tree of the three cells evaluates correctly at tt and ss, with a swing of 0.99 or more.
+     - high
+     - Every vector of the three cells settles as the model says at both corners, with outputs read against 0.6 vdd and 0.9 vdd.
+     - signoff logic on every landing, 47 steps a corner for el_ecrl_xor2_1 and 11 for each interface cell. The swing itself is a figure of the eval bench, step 4, and stands in signoff/pending as eladia:spec:*.
+   * - C2
+     - el_ecrl_xor2_1 is balanced on both rails.
+     - medium
+     - Not met by the layout. Y carries 1.71 fF of wiring against 1.13 fF on Y_N, and its residual and dip leave the windows of the first two cells on one rail each.
+     - tests/test_energy.py keeps the residual case of el_ecrl_xor2_1 as an expected failure, and signoff/pending lists it as plan:case:xor2_residual.
+   * - C3
+     - el_cmos2ad_1 is corrupted within 0.5 ns when A falls while PC is high.
+     - high
+     - A move of A while PC is high turns the outputs into the opposite pair 281 ps after A rises and 350 ps after it falls.
+     - test_a_move_while_pc_is_high_corrupts_the_outputs_at_once in tests/test_hold.py, and the hold of case S1.
+   * - C4
+     - The short-circuit energy of el_ad2cmos_1 is about 8.5 fJ per toggling cycle at tt with 25 ns ramps.
+     - medium
+     - Not confirmed. The schematic in the project's own deck draws 20.6 fJ of crowbar energy per toggling cycle, and the extracted cell 53 fJ from VPWR in all (eladia cell models, section 12).
+     - tests/test_sense.py, which holds the schematic's crowbar energy above twice the review's figure and compares the extracted figure with a second simulation and a hand figure.
+
+7. Planted faults
+=================
+
+The faults of the plan that this project has built are listed below, with what signoff reported on the landing that added each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Reported
+   * - Y and Y_N swapped in el_ecrl_xor2_1
+     - tests/faults/swap_y_yn.patch
+     - logic
+     - caught by logic of el_ecrl_xor2_1 at tt_025C_1v80, 11 of 47 steps differing
+
+The fault has no build step. signoff extracts the patched layout itself in the copy it runs. ``signoff extract`` as a build step stops on the patched cell, because the layout no longer matches the schematic, and signoff counts a failed build as no catch.
+

@@ -519,7 +519,7 @@ The same file runs two known capacitors on the cell's bench through the energy c
 8. Stage time
 =============
 
-The characterisation stage of two corners is timed by .ci/run. The time below was measured by ``make library`` on the 8-core machine, with the layouts drawn for pin access, the constraint search and the energy balance at every slew. All four cell and corner jobs ran side by side in one pool.
+The characterisation stage of two corners is timed by .ci/run. The time below was measured by ``make library`` on the 8-core machine, on the layouts of the five release-one cells. All ten cell and corner jobs ran side by side in one pool of eight workers.
 
 .. list-table::
    :header-rows: 1
@@ -530,10 +530,34 @@ The characterisation stage of two corners is timed by .ci/run. The time below wa
      - Budget, 2 cores (min)
    * - Characterise two corners
      - 4
-     - 2.4
+     - 5.5
      - 12
 
-The time on two cores is not measured yet and stands in signoff/pending as plan:budget:two_cores.
+The stage runs over its 8-core budget. Its length is that of the longest job, and the jobs of the same run took the minutes below, each read from the first and last file that its sessions wrote under build/char.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80 (min)
+     - ss_100C_1v60 (min)
+   * - el_ecrl_buf_1
+     - 0.9
+     - 1.1
+   * - el_ecrl_nand2_1
+     - 2.4
+     - 2.5
+   * - el_ecrl_xor2_1
+     - 5.4
+     - 5.0
+   * - el_cmos2ad_1
+     - 1.0
+     - 1.0
+   * - el_ad2cmos_1
+     - 0.6
+     - 0.4
+
+el_ecrl_xor2_1 sets the stage time. Every one of its four rails decides the output in every state, so it has 24 races against 12 for el_ecrl_nand2_1, each swept at every slew in its one session. The time on two cores stands in section 5 of the README.
 
 9. Sense latch
 ==============

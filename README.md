@@ -4,7 +4,7 @@ eladia is a library of dual-rail adiabatic (charge-recovery) standard cells for 
 
 ## 1. Set-up
 
-The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngspice, OpenROAD and `signoff` on the PATH, the sky130hd platform of OpenROAD-flow-scripts under `FLOW_HOME`, and Python 3.11 or newer. Two commands then build and test the library.
+The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngspice, OpenROAD, Icarus Verilog and `signoff` on the PATH, the sky130hd platform of OpenROAD-flow-scripts under `FLOW_HOME`, and Python 3.11 or newer. Two commands then build and test the library.
 
 | Command | What it does |
 |---|---|
@@ -24,12 +24,12 @@ The package installs one command, `eladia`.
 | Command | State |
 |---|---|
 | `eladia build [CELL ...]` | writes the CDL of every cell and lays out the named cells, or every laid-out cell, into build/ |
-| `eladia char --corner C[,C]` | characterises the laid-out cells into build/lib/eladia__C.lib |
+| `eladia char --corner C[,C]` | characterises the laid-out cells into build/lib/eladia__C.lib, the PC-clocked cells by eladia.char and el_ad2cmos_1 by eladia.sense |
 | `eladia sim`, `mc`, `block` | not built yet, listed in signoff/pending |
 
 ## 4. Packages
 
-The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newest version PyPI serves. It found no clean layout for the two central cells, which the project's own generator draws instead (doc/layout.rst, section 4). KLayout's Python module is pinned to 0.30.12, the version lclayout installs with it.
+The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newest version PyPI serves. It routed none of the five release-one cells, which the project's own generator draws instead (doc/layout.rst, section 4). KLayout's Python module is pinned to 0.30.12, the version lclayout installs with it.
 
 ## 5. Documents
 
