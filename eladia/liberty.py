@@ -237,20 +237,24 @@ def _supplies():
     return lines
 
 
+def _opening(found):
+    """A cell group's name, area and leakage by state."""
+    leakage = found["leakage"]
+    lines = [f"cell (\"{found['cell'].name}\") {{"]
+    lines += _attributes([("area", _value(found["area"])),
+                          ("cell_leakage_power", _value(sum(leakage.values()) / len(leakage)))], 1)
+    for when, value in leakage.items():
+        lines += ["    leakage_power () {", *_attributes([("when", f'"{when}"'), ("value", _value(value))], 2), "    }"]
+    return lines
+
+
 def _cell_lines(found):
     if "PC" not in found["cell"].ports:
         return _latch_lines(found)
     cell, slews, loads = found["cell"], found["slews"], found["loads"]
     data = cell.function.split("=", 1)[1].strip()
-    leakage = found["leakage"]
 
-    lines = [f"cell (\"{cell.name}\") {{"]
-    lines += _attributes([("area", _value(found["area"])),
-                          ("cell_leakage_power", _value(sum(leakage.values()) / len(leakage)))], 1)
-
-    # Leakage by state
-    for when, value in leakage.items():
-        lines += ["    leakage_power () {", *_attributes([("when", f'"{when}"'), ("value", _value(value))], 2), "    }"]
+    lines = _opening(found)
 
     # Store
     lines += [f"    ff (\"{STATE}\", \"{STATE_N}\") {{",
@@ -377,15 +381,8 @@ def latch_figures(given):
 def _latch_lines(found):
     cell, slews, loads = found["cell"], found["slews"], found["loads"]
     preset, clear = sense_pins(cell)
-    leakage = found["leakage"]
 
-    lines = [f"cell (\"{cell.name}\") {{"]
-    lines += _attributes([("area", _value(found["area"])),
-                          ("cell_leakage_power", _value(sum(leakage.values()) / len(leakage)))], 1)
-
-    # Leakage by state
-    for when, value in leakage.items():
-        lines += ["    leakage_power () {", *_attributes([("when", f'"{when}"'), ("value", _value(value))], 2), "    }"]
+    lines = _opening(found)
 
     # Both rails high is outside the legal inputs. The transistors then
     # give Y = 1, which the two variables state.
