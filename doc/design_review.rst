@@ -55,7 +55,7 @@ The twelve findings of the plan's review are listed below.
      - The sign-off stage did not fit 60 minutes on two cores.
      - high
      - One bench deck holds every built cell, and the two-core time is measured when all five release-one cells exist.
-     - Not built yet. .ci/run prints each stage's minutes now. The two-core measurement stands in signoff/pending.
+     - .ci/run prints each stage's minutes. Pinned to two cores it took 24.6 min with all five release-one cells, of which the sign-off stage took 1.0 min (README, section 6). The eval bench, whose mismatch samples are the largest part of the budget, is step 4.
    * - R8
      - An energy hand check wide enough for the formula also passed an integral over two periods.
      - high

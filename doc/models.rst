@@ -557,7 +557,7 @@ The stage runs over its 8-core budget. Its length is that of the longest job, an
      - 0.6
      - 0.4
 
-el_ecrl_xor2_1 sets the stage time. Every one of its four rails decides the output in every state, so it has 24 races against 12 for el_ecrl_nand2_1, each swept at every slew in its one session. The time on two cores stands in section 5 of the README.
+el_ecrl_xor2_1 sets the stage time. Every one of its four rails decides the output in every state, so it has 24 races against 12 for el_ecrl_nand2_1, each swept at every slew in its one session. The stage times of .ci/run stand in section 6 of the README.
 
 9. Sense latch
 ==============

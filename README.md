@@ -38,3 +38,18 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 | doc/layout.rst | template, technology file, layout flow, cell widths |
 | doc/models.rst | behaviour, Liberty and Verilog models, characterisation |
 | doc/design_review.rst | the project's design review table |
+
+## 6. CI time
+
+.ci/run prints the minutes of each stage. The runs below were .ci/run on fresh clones of the commit that added el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1, with an empty HOME, once on all 8 cores of the machine and once pinned by taskset to two of them. In the two-core run the characterisation pool still started eight workers, because it is sized by the machine's core count. The budgets are those of the plan, section 11.
+
+| Stage | Budget, 8 cores (min) | Measured, 8 cores (min) | Budget, 2 cores (min) | Measured, 2 cores (min) |
+|---|---|---|---|---|
+| Install | 3 | 1.3 | 3 | 1.0 |
+| Build five cells | 6 | 0.2 | 15 | 0.2 |
+| Characterise two corners | 4 | 6.6 | 12 | 12.1 |
+| Own tests | 2 | 10.0 | 4 | 10.2 |
+| signoff run | 20 | 0.5 | 45 | 1.0 |
+| Total | 40 | 18.5 | 89 | 24.6 |
+
+Characterisation and the own tests run over their budgets on both, and signoff/pending lists both.
