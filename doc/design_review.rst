@@ -75,7 +75,7 @@ The twelve findings of the plan's review are listed below.
      - The PC-open fault could pass the swing row when the driver was built from the faulty cell.
      - medium
      - The bench drives the cell from ideal sources and the swing is signed by the model's output.
-     - Not built yet. The fault entry and the constant-pair swing test are step 4.
+     - tests/faults/pc_open.patch cuts the pull-up of Y in el_ecrl_buf_1, and signoff reports it caught by the swing row of that cell at -0.964 of PC. The eval bench drives the cell under test from ideal sources. tests/test_eval.py fails the swing of a constant valid pair. The fan-out of the eval bench is two el_ecrl_buf_1, so the fault lands in the loads too, though they drive nothing of the cell under test.
    * - R12
      - Replacing a cell in the block dropped it from the routed check.
      - medium
@@ -209,7 +209,7 @@ A circuit review of the schematics of el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmo
      - Every tree of the three cells evaluates correctly at tt and ss, with a swing of 0.99 or more.
      - high
      - Every vector of the three cells settles as the model says at both corners, with outputs read against 0.6 vdd and 0.9 vdd.
-     - signoff logic on every landing, 47 steps a corner for el_ecrl_xor2_1 and 11 for each interface cell. The swing itself is a figure of the eval bench, step 4, and stands in signoff/pending as eladia:spec:*.
+     - signoff logic on every landing, 47 steps a corner for el_ecrl_xor2_1 and 11 for each interface cell. On the extracted cells in the eval bench, with a fan-out of two, the swing of el_ecrl_xor2_1 is 0.965 at tt and 0.942 at ss and that of el_cmos2ad_1 0.998 and 0.997, lower than the schematic's figure but above the 0.90 limit (eladia eval bench, section 3).
    * - C2
      - el_ecrl_xor2_1 is balanced on both rails.
      - medium
@@ -242,6 +242,10 @@ The faults of the plan that this project has built are listed below, with what s
      - tests/faults/swap_y_yn.patch
      - logic
      - caught by logic of el_ecrl_xor2_1 at tt_025C_1v80, 11 of 47 steps differing
+   * - PC cut from the pull-up of Y in el_ecrl_buf_1
+     - tests/faults/pc_open.patch
+     - spec:swing_el_ecrl_buf_1
+     - caught by the swing row of el_ecrl_buf_1, -0.964 of PC at ss_100C_1v60
 
-The fault has no build step. signoff extracts the patched layout itself in the copy it runs. ``signoff extract`` as a build step stops on the patched cell, because the layout no longer matches the schematic, and signoff counts a failed build as no catch.
+Neither fault has a build step. signoff extracts the patched layout itself in the copy it runs. ``signoff extract`` as a build step stops on the patched cell, because the layout no longer matches the schematic, and signoff counts a failed build as no catch.
 

@@ -37,6 +37,7 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 |---|---|
 | doc/layout.rst | template, technology file, layout flow, cell widths |
 | doc/models.rst | behaviour, Liberty and Verilog models, characterisation |
+| doc/eval.rst | eval bench, swing, margin and correct figures of the specification |
 | doc/design_review.rst | the project's design review table |
 
 ## 6. CI time
