@@ -159,3 +159,86 @@ The swing is set by the low output in hold after a change of state. Once the inp
 =============
 
 The spec stage of that run, with 62 runs of the deck over the two corners and their 30 samples each, took 89 s, 1.5 min, by signoff's own count, pinned to three cores of a machine shared with other jobs. One run of the deck alone, ``signoff sim signoff/eladia.toml eval --corner C --samples 0``, took 14 s of wall time, most of it the model load.
+
+5. Command
+==========
+
+``eladia sim CELL --corner C[,C]`` runs the eval bench of one laid-out cell at each named corner. It writes one deck per corner from the generator of benches/eval.sp, with eladia's own model header in place of signoff's, and runs the decks in turn in one ngspice session on one thread. Each corner therefore loads the kit's models once. A corner is named in full, or as tt or ss, the process of exactly one corner of the limits. The extracted netlists come from build/extracted, and the decks, the log and the source records go to build/sim/CELL.
+
+Each deck adds two copies of the cell under test to the bench, each with the same fan-out of two and with PC, VPWR and VPB sources of its own. One copy gets data that changes its output in every period, the first input vector of the cell and the first vector of the other output in turn. The other copy keeps the first input vector. The energy per cycle of a copy is the energy from its PC, VPWR and VPB over the third and fourth periods, halved. Charge that returns to a source counts back. el_ad2cmos_1 has no PC, so its energy is that of VPWR and VPB alone.
+
+The run takes a largest time step of 0.2 ns, where the eval bench takes 1 ns. With 1 ns the toggling energy of el_ecrl_buf_1 at tt_025C_1v80 read 15.34 fJ, 12% below the 17.36 fJ of the finer run. The swing and margin of the finer run are compared with signoff's eval bench in the tests below.
+
+The printed columns are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - corner
+     - full name of the corner
+   * - swing, margin, correct
+     - the figures of section 2, of which el_ad2cmos_1 has correct alone
+   * - energy toggle (fJ)
+     - energy per PC cycle of the copy with toggling data
+   * - energy constant (fJ)
+     - energy per PC cycle of the copy with constant data
+
+The command stops with exit status 2 and a message that starts with ``eladia:`` in the cases listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Message
+   * - unknown cell
+     - unknown cell 'CELL'
+   * - unknown corner, or a short name that is not the process of one corner
+     - unknown corner 'C'
+   * - a corner named twice
+     - corner C is named twice
+   * - a cell that is not in cells.LAID_OUT
+     - CELL has no layout
+   * - no extracted netlist
+     - no extracted netlist PATH
+   * - an ngspice error or a failed exit
+     - ngspice reported the first error line, or ngspice failed with its exit status
+   * - a figure missing, repeated or not a number in the log
+     - the figure and its fault
+   * - a source record that is missing, short or garbled
+     - the record and its fault
+
+The cases of tests/test_sim.py are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - every bad input above, the ngspice failure from a garbled extracted netlist
+     - exit status 2 with its message
+   * - a log without a corner's mark, with a mark twice, without a figure or with a figure that reads failed
+     - error
+   * - 1 uA from PC at 1 V and from VPWR and VPB at 2 V
+     - 5 uW for 100 ns, 0.5 pJ per cycle
+   * - 2 uW given by PC for half of each period and taken back for the other half
+     - no energy
+   * - el_ad2cmos_1 records, which have no PC
+     - VPWR and VPB alone
+   * - a record without a source current, or shorter than the window
+     - error
+   * - el_ecrl_buf_1 at tt_025C_1v80, swing and margin
+     - within 1% of 0.9493 and 0.9981, the figures of ``signoff sim signoff/eladia.toml eval --corner tt_025C_1v80``
+   * - el_ecrl_buf_1 at tt_025C_1v80, both energies
+     - within 5% of a second deck written by hand, in which ngspice integrates the power with method trap and reltol 1e-4
+
+In the run of tests/test_sim.py on branch sim the second deck gave 17.52 fJ and 0.639 fJ against 17.36 fJ and 0.626 fJ. The energy of the other cells has no second deck.
+
+The output of ``eladia sim el_ecrl_buf_1 --corner tt,ss`` on branch sim, with the extracted netlists of the main build, is shown below.
+
+.. code-block:: text
+
+   corner        swing   margin  correct  energy toggle (fJ)  energy constant (fJ)
+   tt_025C_1v80  0.9480  0.9983  1        17.358              0.626
+   ss_100C_1v60  0.9012  0.9974  1        9.794               0.530

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, cells, char, liberty, netlist
+from . import bench, build, cells, char, liberty, netlist, sim
 
 
 def command_build(args):
@@ -28,6 +28,11 @@ def command_build(args):
 def command_char(args):
     for path in char.main(args.corner.split(","), Path(args.build)):
         print(f"eladia char: wrote {path}")
+
+
+def command_sim(args):
+    found = sim.simulate(args.cell, args.corner, Path(args.build))
+    print(sim.table(args.cell, found))
 
 
 def not_built(args):
@@ -54,7 +59,15 @@ def parser():
                               help="build folder (default: build/ of the repository)")
     characterise.set_defaults(run=command_char)
 
-    for name in ("sim", "mc", "block"):
+    evaluate = commands.add_parser("sim", help="run the eval bench of one cell at several corners")
+    evaluate.add_argument("cell", help="a laid-out cell")
+    evaluate.add_argument("--corner", required=True,
+                          help="corner name, or several joined by commas (tt and ss stand for the full names)")
+    evaluate.add_argument("--build", default=str(build.ROOT / "build"),
+                          help="build folder with extracted/ (default: build/ of the repository)")
+    evaluate.set_defaults(run=command_sim)
+
+    for name in ("mc", "block"):
         commands.add_parser(name).set_defaults(run=not_built)
     return top
 
@@ -64,7 +77,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (build.BuildError, cells.UnknownCell, netlist.NetlistError,
-            char.CharError, liberty.FiguresError) as error:
+            char.CharError, liberty.FiguresError, bench.BenchError, sim.SimError) as error:
         message = error.args[0] if isinstance(error, KeyError) else str(error)
         print(f"eladia: {message}", file=sys.stderr)
         return 2

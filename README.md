@@ -25,7 +25,8 @@ The package installs one command, `eladia`.
 |---|---|
 | `eladia build [CELL ...]` | writes the CDL of every cell and lays out the named cells, or every laid-out cell, into build/ |
 | `eladia char --corner C[,C]` | characterises the laid-out cells into build/lib/eladia__C.lib, the PC-clocked cells by eladia.char and el_ad2cmos_1 by eladia.sense |
-| `eladia sim`, `mc`, `block` | not built yet, listed in signoff/pending |
+| `eladia sim CELL --corner C[,C]` | runs the eval bench of one laid-out cell at each named corner in one ngspice session and prints its swing, margin, correct and energy per PC cycle with toggling and constant data (eladia eval bench, section 5) |
+| `eladia mc`, `block` | not built yet, listed in signoff/pending |
 
 ## 4. Packages
 
