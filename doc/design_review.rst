@@ -55,7 +55,7 @@ The twelve findings of the plan's review are listed below.
      - The sign-off stage did not fit 60 minutes on two cores.
      - high
      - One bench deck holds every built cell, and the two-core time is measured when all five release-one cells exist.
-     - .ci/run prints each stage's minutes. Pinned to two cores it took 24.6 min with all five release-one cells, of which the sign-off stage took 1.0 min (README, section 6). The eval bench, whose mismatch samples are the largest part of the budget, is step 4.
+     - .ci/run prints each stage's minutes. Pinned to two cores it took 24.6 min with all five release-one cells, of which the sign-off stage took 1.0 min (README, section 6). That run came before the eval bench. benches/eval.sp now holds every laid-out cell in one deck, and on 8 cores its spec stage of 30 samples at two corners took 47 s (eladia eval bench, section 4). The two-core time with the bench is not measured.
    * - R8
      - An energy hand check wide enough for the formula also passed an integral over two periods.
      - high

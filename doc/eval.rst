@@ -158,7 +158,7 @@ The swing is set by the low output in hold after a change of state. Once the inp
 4. Stage time
 =============
 
-The spec stage of that run, with 62 runs of the deck over the two corners and their 30 samples each, took 89 s, 1.5 min, by signoff's own count, pinned to three cores of a machine shared with other jobs. One run of the deck alone, ``signoff sim signoff/eladia.toml eval --corner C --samples 0``, took 14 s of wall time, most of it the model load.
+The spec stage of that run, with 62 runs of the deck over the two corners and their 30 samples each, took 89 s, 1.5 min, by signoff's own count, pinned to three cores of a machine shared with other jobs. In .ci/run on a fresh clone of the commit that added the bench, on all 8 cores, the spec stage took 47 s and the whole signoff run 1.1 min. One run of the deck alone, ``signoff sim signoff/eladia.toml eval --corner C --samples 0``, took 14 s of wall time, most of it the model load.
 
 5. Command
 ==========
