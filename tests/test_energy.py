@@ -274,6 +274,16 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:g}n {volts:g}" for time, volts in points) + ")"
 
 
+def rail(levels, vdd):
+    """A rail of the previous phase, in ns: up at the start of each period it is valid, null from its middle."""
+    points = [(0, 0)]
+    for period, level in enumerate(levels):
+        if level:
+            points += [(100 * period, 0), (100 * period + 25, vdd), (100 * period + 50, vdd),
+                       (100 * period + 75, 0)]
+    return points
+
+
 def second_deck(netlist_path, vdd):
     """el_ecrl_buf_1 at tt, 2 fF on each output, on both toggling orders, its sources written out here.
 
@@ -287,20 +297,12 @@ def second_deck(netlist_path, vdd):
         start = 100 * period
         clock += [(start + 25, 0), (start + 50, vdd), (start + 75, vdd), (start + 100, 0)]
 
-    def rail(levels):
-        points = [(0, 0)]
-        for period, level in enumerate(levels):
-            if level:
-                points += [(100 * period, 0), (100 * period + 25, vdd), (100 * period + 50, vdd),
-                           (100 * period + 75, 0)]
-        return points
-
     lines = ["* second simulation of el_ecrl_buf_1", f'.lib "{kit}" tt', ".temp 25",
              f'.include "{netlist_path}"', ".option method=trap reltol=1e-4"]
     for order, levels in ((1, (1, 0, 1)), (2, (0, 1, 0))):
         lines += [f"vpc{order} pc{order} 0 {pwl(clock)}",
-                  f"va{order} a{order} 0 {pwl(rail(levels))}",
-                  f"vb{order} b{order} 0 {pwl(rail([1 - level for level in levels]))}",
+                  f"va{order} a{order} 0 {pwl(rail(levels, vdd))}",
+                  f"vb{order} b{order} 0 {pwl(rail([1 - level for level in levels], vdd))}",
                   f"vpwr{order} vpwr{order} 0 {vdd:g}", f"vpb{order} vpb{order} 0 {vdd:g}",
                   f"x{order} a{order} b{order} pc{order} y{order} z{order} 0 0 vpb{order} vpwr{order} el_ecrl_buf_1",
                   f"cy{order} y{order} 0 2f", f"cz{order} z{order} 0 2f"]

@@ -15,6 +15,8 @@ from eladia import cells, char, liberty, sense, verilog
 from eladia import kit as kits
 from eladia.build import ROOT
 
+from test_liberty import garble
+
 EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATIC = ROOT / "cells" / "el_ad2cmos_1" / "el_ad2cmos_1.cdl"
 CASES     = Path(__file__).parent / "cases"
@@ -372,36 +374,24 @@ def test_latch_takes_the_worst_of_several_tables_in_both_orders():
         assert power.first("fall_power").numbers("values") == [0.20, 0.25, -0.60, -0.50]
 
 
-def change(path, value):
-    def apply(given):
-        place = given
-        for key in path[:-1]:
-            place = place[key]
-        if value is KeyError:
-            del place[path[-1]]
-        else:
-            place[path[-1]] = value
-    return apply
-
-
 GARBLED = {
-    "missing arcs":        change(("arcs",), KeyError),
-    "constraints":         change(("constraints",), {"A": {}}),
-    "fall from the set":   change(("arcs", "A", "cell_fall"), [[0.1, 0.1], [0.1, 0.1]]),
-    "missing transition":  change(("arcs", "A_N", "fall_transition"), KeyError),
-    "arc from Y":          change(("arcs", "Y"), {}),
-    "short row":           change(("arcs", "A", "cell_rise", 1), [-0.70]),
-    "text in a table":     change(("arcs", "A_N", "cell_fall", 0, 0), "0.28"),
-    "missing Y energy":    change(("energy", "Y"), KeyError),
-    "Y energy by slew":    change(("energy", "Y", "rise"), [0.0137, 0.0236]),
-    "one rail edge":       change(("energy", "A"), {"rise": [1e-6, 2e-6]}),
-    "energy of PC":        change(("energy", "PC"), {"rise": [1e-6, 2e-6], "fall": [1e-6, 2e-6]}),
-    "missing capacitance": change(("capacitance", "A_N"), KeyError),
-    "capacitance of Y":    change(("capacitance", "Y"), 0.001),
-    "stranger in leakage": change(("leakage", "A & PC"), 0.01),
-    "no leakage":          change(("leakage",), {}),
-    "corner without vdd":  change(("corner", "vdd"), KeyError),
-    "loads not rising":    change(("loads",), [0.002, 0.0005]),
+    "missing arcs":        garble(("arcs",), KeyError),
+    "constraints":         garble(("constraints",), {"A": {}}),
+    "fall from the set":   garble(("arcs", "A", "cell_fall"), [[0.1, 0.1], [0.1, 0.1]]),
+    "missing transition":  garble(("arcs", "A_N", "fall_transition"), KeyError),
+    "arc from Y":          garble(("arcs", "Y"), {}),
+    "short row":           garble(("arcs", "A", "cell_rise", 1), [-0.70]),
+    "text in a table":     garble(("arcs", "A_N", "cell_fall", 0, 0), "0.28"),
+    "missing Y energy":    garble(("energy", "Y"), KeyError),
+    "Y energy by slew":    garble(("energy", "Y", "rise"), [0.0137, 0.0236]),
+    "one rail edge":       garble(("energy", "A"), {"rise": [1e-6, 2e-6]}),
+    "energy of PC":        garble(("energy", "PC"), {"rise": [1e-6, 2e-6], "fall": [1e-6, 2e-6]}),
+    "missing capacitance": garble(("capacitance", "A_N"), KeyError),
+    "capacitance of Y":    garble(("capacitance", "Y"), 0.001),
+    "stranger in leakage": garble(("leakage", "A & PC"), 0.01),
+    "no leakage":          garble(("leakage",), {}),
+    "corner without vdd":  garble(("corner", "vdd"), KeyError),
+    "loads not rising":    garble(("loads",), [0.002, 0.0005]),
 }
 
 

@@ -11,6 +11,8 @@ import pytest
 from eladia import bench, cells, char, cli, sim
 from eladia.build import ROOT
 
+from test_energy import pwl, rail
+
 EXTRACTED = ROOT / "build" / "extracted"
 BUFFER    = "el_ecrl_buf_1"
 
@@ -177,9 +179,6 @@ def second_deck(vdd):
     """
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
-    def pwl(points):
-        return "pwl(" + " ".join(f"{time}n {level:g}" for time, level in points) + ")"
-
     def clock(shift):
         points = [(0, 0)]
         for period in range(6):
@@ -187,21 +186,13 @@ def second_deck(vdd):
             points += [(start, 0), (start + 25, vdd), (start + 50, vdd), (start + 75, 0)]
         return pwl(points)
 
-    def rail(levels):
-        points = [(0, 0)]
-        for period, level in enumerate(levels):
-            if level:
-                points += [(100 * period, 0), (100 * period + 25, vdd), (100 * period + 50, vdd),
-                           (100 * period + 75, 0)]
-        return pwl(points)
-
     lines = ["* second simulation of el_ecrl_buf_1 with a fan-out of two", f'.lib "{kit}" tt', ".temp 25",
              f'.include "{(EXTRACTED / f"{BUFFER}.spice").resolve()}"', ".option method=trap reltol=1e-4",
              f"vpc2 pc2 0 {clock(50)}", f"vload vload 0 {vdd:g}"]
     for kind, levels in (("toggle", (0, 1, 0, 1, 0)), ("constant", (0, 0, 0, 0, 0))):
         lines += [f"vpc_{kind} pc_{kind} 0 {clock(25)}",
-                  f"va_{kind} a_{kind} 0 {rail(levels)}",
-                  f"vb_{kind} b_{kind} 0 {rail([1 - level for level in levels])}",
+                  f"va_{kind} a_{kind} 0 {pwl(rail(levels, vdd))}",
+                  f"vb_{kind} b_{kind} 0 {pwl(rail([1 - level for level in levels], vdd))}",
                   f"vpwr_{kind} vpwr_{kind} 0 {vdd:g}", f"vpb_{kind} vpb_{kind} 0 {vdd:g}",
                   f"x{kind} a_{kind} b_{kind} pc_{kind} y_{kind} z_{kind} 0 0 vpb_{kind} vpwr_{kind} {BUFFER}"]
         for load in (1, 2):
