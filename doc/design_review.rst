@@ -99,7 +99,7 @@ The second review of the plan raised the cases below. Each stands in signoff/pen
      - Hold of el_cmos2ad_1's input lasts to the end of PC's falling ramp, 2 T/4 plus half the ramp after PC's 50% rise, and the Verilog model gives x on a violation. tests/test_hold.py replays the hold on the extracted cell at the 0.3 ns and 15 ns slews, and tests/test_verilog.py shows x from a move of A while PC is high. The notifier of the $setuphold is not exercised, because Icarus Verilog runs no timing check, and signoff/pending lists it as plan:case:cmos2ad_notifier. The block's constraint on its static inputs is step 5.
    * - S2
      - An energy window of one PC period holds only one edge of the hd cell, so the comparison is off by up to a factor of two.
-     - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_energy.py fails for a single-period window or a missing halving. The hd cell's side of the comparison is step 4 and stands in signoff/pending.
+     - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_energy.py fails for a single-period window or a missing halving. The chain bench takes the eladia cell and the hd cell over the same two periods of one run, halved, and tests/test_chain.py holds it to CV^2/2 for a capacitor charged in one of them (eladia energy per cycle beside the kit, section 2).
 
 4. Findings of the review of the first landing
 ==============================================
@@ -169,17 +169,17 @@ The second round of the plan review raised the five rows below. A row whose part
      - Liberty internal power and the datasheet energy had one definition for two benches.
      - high
      - Internal power is the cell on its own bench with ideal sources, indexed by PC slew. The chain figure goes to the datasheet only.
-     - doc/models.rst, section 7. tests/test_energy.py compares the Liberty energy at one point with a second simulation of the cell on its own bench. The chain figure and its checks are step 4 and stand in signoff/pending as plan:energy.
+     - doc/models.rst, section 7. tests/test_energy.py compares the Liberty energy at one point with a second simulation of the cell on its own bench. The chain figure is eladia/chain.py, and tests/test_chain.py holds it to ngspice's own integral and to the sum over the cell's own devices in the same run.
    * - T2
      - No check saw whether charge returned to PC counts back.
      - medium
      - A recovery case of 10 fF through 10 kOhm ramped up and down in 25 ns. The cell under test has its own PC, VPWR and VPB sources, and the balance is over its own devices.
-     - tests/test_energy.py for the recovery case and the balance at every slew. The chain bench is step 4.
+     - tests/test_energy.py for the recovery case and the balance at every slew. In the chain bench the cell under test and the hd cell each have sources of their own, and tests/test_chain.py runs the recovery case through the chain's integrator and holds each toggling figure to the sum over the cell's own devices, intrinsic charges included.
    * - T3
      - The plan asked for a test that fails on the correct two-period window.
      - medium
      - A one-period window, an unhalved two-period integral and a positive-only integrator must each fail.
-     - tests/test_energy.py.
+     - tests/test_energy.py for the char bench, and tests/test_chain.py for the chain bench at 1, 10 and 50 MHz, where a one-period window reads CV^2 or nothing and the power drawn from PC alone over 30 times the recovery figure.
    * - T4
      - el_cmos2ad_1 written as an ff can fail signoff logic and mislead the block, because a static input may rise while PC is high.
      - high
@@ -191,10 +191,10 @@ The second round of the plan review raised the five rows below. A row whose part
      - legal = "!(A & A_N)" with no precharge, and a correct row that reads Y at the end of each null interval with the input rails at the levels seen in a chain.
      - signoff/eladia.toml drives el_ad2cmos_1 with that legal and no precharge, and signoff logic then judges Y after a null pair from both states (eladia cell models, section 9). It passes on the extracted layout at both corners. tests/test_sense.py holds Y at its rail at the end of every null interval at tt and ss with the rail that was high at 0.77 V and the other at -0.43 V, and eladia char stops when Y leaves its rail a period after an edge. The correct row of the eval bench is step 4 and stands in signoff/pending as eladia:spec:*.
 
-6. Circuit review of the three new schematics
-=============================================
+6. Circuit review
+=================
 
-A circuit review of the schematics of el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1 reported the findings below. Each was to be seen again on the extracted netlists, and each row names the test or run that did so.
+A circuit review of the schematics reported the findings below. Rows C1 to C4 concern el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1, and rows C5 and C6 the ECRL and PFAL families. Each was to be seen again on the extracted netlists, and each row names the test or run that did so.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,16 @@ A circuit review of the schematics of el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmo
      - medium
      - Not confirmed. The schematic in the project's own deck draws 20.6 fJ of crowbar energy per toggling cycle, and the extracted cell 53 fJ from VPWR in all (eladia cell models, section 12).
      - tests/test_sense.py, which holds the schematic's crowbar energy above twice the review's figure and compares the extracted figure with a second simulation and a hand figure.
+   * - C5
+     - The low output of an ECRL gate is pulled below VGND during the PC fall, and the swing and margin must take its value with its sign.
+     - medium
+     - In the chain bench at 10 MHz the low output reaches -0.22 V to -0.24 V in the fall and -0.39 V to -0.45 V in the following wait, in el_ecrl_buf_1 and el_ecrl_nand2_1. The dip turns on the wrong pull-up at the next evaluation, a crowbar of 13.6 fJ of the 17.66 fJ of el_ecrl_buf_1 (eladia energy per cycle beside the kit, sections 4 and 5).
+     - The eval bench signs the difference of the outputs, so the dip adds to swing and margin (eladia eval bench, section 2). tests/test_energy.py holds the dip of the PC fall on the char bench, and signoff/pending lists the energy misses as plan:energy rows.
+   * - C6
+     - The latch nfets of a PFAL gate fight its tree while the old residual is on the output.
+     - medium
+     - Not seen. The PFAL cells have no layout yet.
+     - signoff/pending lists it as plan:case:pfal_fight.
 
 7. Planted faults
 =================

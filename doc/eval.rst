@@ -165,7 +165,7 @@ The spec stage of that run, with 62 runs of the deck over the two corners and th
 
 ``eladia sim CELL --corner C[,C]`` runs the eval bench of one laid-out cell at each named corner. It writes one deck per corner from the generator of benches/eval.sp, with eladia's own model header in place of signoff's, and runs the decks in turn in one ngspice session on one thread. Each corner therefore loads the kit's models once. A corner is named in full, or as tt or ss, the process of exactly one corner of the limits. The extracted netlists come from build/extracted, and the decks, the log and the source records go to build/sim/CELL.
 
-Each deck adds two copies of the cell under test to the bench, each with the same fan-out of two and with PC, VPWR and VPB sources of its own. One copy gets data that changes its output in every period, the first input vector of the cell and the first vector of the other output in turn. The other copy keeps the first input vector. The energy per cycle of a copy is the energy from its PC, VPWR and VPB over the third and fourth periods, halved. Charge that returns to a source counts back. el_ad2cmos_1 has no PC, so its energy is that of VPWR and VPB alone. The copies take their inputs from ideal sources, so this energy is not the figure of a stage inside a chain, which is compared with the hd cells and stands in signoff/pending as plan:energy.
+Each deck adds two copies of the cell under test to the bench, each with the same fan-out of two and with PC, VPWR and VPB sources of its own. One copy gets data that changes its output in every period, the first input vector of the cell and the first vector of the other output in turn. The other copy keeps the first input vector. The energy per cycle of a copy is the energy from its PC, VPWR and VPB over the third and fourth periods, halved. Charge that returns to a source counts back. el_ad2cmos_1 has no PC, so its energy is that of VPWR and VPB alone. The copies take their inputs from ideal sources, so this energy is not the figure of a stage inside a chain. That figure is compared with the hd cells by ``eladia sim CELL --chain`` (eladia energy per cycle beside the kit).
 
 The run takes a largest time step of 0.2 ns, where the eval bench takes 1 ns. With 1 ns the toggling energy of el_ecrl_buf_1 at tt_025C_1v80 read 15.34 fJ, 12% below the 17.36 fJ of the finer run. The swing and margin of the finer run are compared with signoff's eval bench in the tests below.
 

@@ -508,7 +508,7 @@ The delay tables take only held input states, which are what signoff drives. In 
 
 ``eladia char`` writes no Liberty file when a slew lacks its energy check or fails it. In the ``make library`` run of the change that added the check at every slew, the figure and the device sum differed by -0.53% to +0.14% over every slew, toggling sequence, cell and corner. build/char/C/details.json keeps each check under energy_check.
 
-The internal power of PC is the energy of the cell on its own bench, driven by ideal sources and indexed by PC slew. A gate driven by ideal full-swing sources sees its floating output pulled further below VGND than a gate inside a chain, so this figure is not the energy per cycle of a stage in a chain. That figure goes to the datasheet beside the nearest hd cell and comes from the eval bench, which is not built yet and stands in signoff/pending as plan:energy.
+The internal power of PC is the energy of the cell on its own bench, driven by ideal sources and indexed by PC slew. A gate driven by ideal full-swing sources sees its floating output pulled further below VGND than a gate inside a chain, so this figure is not the energy per cycle of a stage in a chain. That figure goes to the datasheet beside the nearest hd cell and comes from the chain bench of ``eladia sim CELL --chain`` (eladia energy per cycle beside the kit).
 
 tests/test_energy.py compares the energy at one point with a second simulation. At el_ecrl_buf_1, tt_025C_1v80, a 15 ns PC slew and 2 fF, the Liberty file gives 14.25 fJ per cycle. A deck with ideal sources that the test writes itself, integrated by ngspice's own measure, gives 14.41 fJ, and the test holds the two within 3%. The hand figure of the residual and of the turn-on step, from the extracted capacitance of each output plus its load and from the levels of the same deck, is 2.84 fJ. These figures were printed by ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k second_simulation`` on the layouts drawn for pin access. The rest lies outside the formula. It includes the current of the pull-up whose gate is the low output below VGND, which opens before the rising output turns on and conducts into the output that its tree holds at VGND. The hand figure is therefore held only as a lower bound.
 

@@ -1410,6 +1410,14 @@ def characterise_cell(job):
     return liberty_figures(measured), details(measured)
 
 
+def workers():
+    """Cores this process may run on, which under taskset or a CI limit is fewer than the machine's."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def characterise(corners, build_dir, names=cells.LAID_OUT, extracted=None):
     """{corner: [(figures, details)]} of every cell, one ngspice session each.
 
@@ -1419,7 +1427,7 @@ def characterise(corners, build_dir, names=cells.LAID_OUT, extracted=None):
     build_dir = Path(build_dir)
     extracted = Path(extracted) if extracted else build_dir / "extracted"
     jobs = [(name, corner, extracted, build_dir / "char" / corner.name) for corner in corners for name in names]
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+    with ProcessPoolExecutor(max_workers=min(len(jobs), workers())) as pool:
         results = list(pool.map(characterise_cell, jobs))
     found = {corner.name: [] for corner in corners}
     for (_, corner, _, _), result in zip(jobs, results):

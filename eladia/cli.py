@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, build, cells, char, liberty, netlist, sim
+from . import bench, build, cells, chain, char, liberty, netlist, sim
 
 
 def command_build(args):
@@ -31,6 +31,10 @@ def command_char(args):
 
 
 def command_sim(args):
+    if args.chain:
+        found = chain.run(args.cell, args.corner, Path(args.build))
+        print(chain.table(cells.cell(args.cell), found))
+        return
     found = sim.simulate(args.cell, args.corner, Path(args.build))
     print(sim.table(args.cell, found))
 
@@ -65,6 +69,9 @@ def parser():
                           help="corner name, or several joined by commas (tt and ss stand for the full names)")
     evaluate.add_argument("--build", default=str(build.ROOT / "build"),
                           help="build folder with extracted/ (default: build/ of the repository)")
+    evaluate.add_argument("--chain", action="store_true",
+                          help="energy per cycle as a stage in a chain, beside the nearest hd cell, "
+                               "at 1, 10 and 50 MHz")
     evaluate.set_defaults(run=command_sim)
 
     for name in ("mc", "block"):
@@ -77,7 +84,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (build.BuildError, cells.UnknownCell, netlist.NetlistError,
-            char.CharError, liberty.FiguresError, bench.BenchError, sim.SimError) as error:
+            char.CharError, liberty.FiguresError, bench.BenchError, sim.SimError, chain.ChainError) as error:
         message = error.args[0] if isinstance(error, KeyError) else str(error)
         print(f"eladia: {message}", file=sys.stderr)
         return 2

@@ -26,6 +26,7 @@ The package installs one command, `eladia`.
 | `eladia build [CELL ...]` | writes the CDL of every cell and lays out the named cells, or every laid-out cell, into build/ |
 | `eladia char --corner C[,C]` | characterises the laid-out cells into build/lib/eladia__C.lib, the PC-clocked cells by eladia.char and el_ad2cmos_1 by eladia.sense |
 | `eladia sim CELL --corner C[,C]` | runs the eval bench of one laid-out cell at each named corner in one ngspice session and prints its swing, margin, correct and energy per PC cycle with toggling and constant data (eladia eval bench, section 5) |
+| `eladia sim CELL --chain --corner C` | measures the energy per cycle of the cell as a stage in a chain beside its nearest hd cell in the same ngspice run, at 1, 10 and 50 MHz (eladia energy per cycle beside the kit) |
 | `eladia mc`, `block` | not built yet, listed in signoff/pending |
 
 ## 4. Packages
@@ -39,11 +40,12 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 | doc/layout.rst | template, technology file, layout flow, cell widths |
 | doc/models.rst | behaviour, Liberty and Verilog models, characterisation |
 | doc/eval.rst | eval bench, swing, margin and correct figures of the specification |
+| doc/energy.rst | energy per cycle in a chain beside the nearest hd cells, and the split of the ECRL loss |
 | doc/design_review.rst | the project's design review table |
 
 ## 6. CI time
 
-.ci/run prints the minutes of each stage. The runs below were .ci/run on fresh clones of the commit that added el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1, with an empty HOME, once on all 8 cores of the machine and once pinned by taskset to two of them. In the two-core run the characterisation pool still started eight workers, because it is sized by the machine's core count. The budgets are those of the plan, section 11.
+.ci/run prints the minutes of each stage. The runs below were .ci/run on fresh clones of the commit that added el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1, with an empty HOME, once on all 8 cores of the machine and once pinned by taskset to two of them. In the two-core run the characterisation pool still started eight workers, because it was then sized by the machine's core count. It is now sized by the cores the process may run on. The budgets are those of the plan, section 11.
 
 | Stage | Budget, 8 cores (min) | Measured, 8 cores (min) | Budget, 2 cores (min) | Measured, 2 cores (min) |
 |---|---|---|---|---|
