@@ -303,3 +303,74 @@ The widths of the interface cells are set as follows.
 
 * el_cmos2ad_1 takes the four sites of el_ecrl_buf_1 for its pair. The inverter's islands stand at least 0.27 um from the pair's, and its A_N column stands 0.27 um clear of Y_N's column so that Y_N keeps a second track beside the landing pad of the A_N wire. The inverter's diffusion then ends 2.545 um from the left side, and with the kit's 0.135 um clearance the cell needs 2.68 um, or six sites.
 * el_ad2cmos_1 has five gate columns and six contact columns in its n row, which at the 0.215 um from a contact to a gate would end its diffusion 2.57 um from the left side. Parting the p row between the NOR gates holds the QB and Q columns 0.95 um apart instead of 0.43 um. The A pin column and QB's run down to the inverter's gate contact stand between the A column and the inverter's column, which holds those two columns 0.575 um apart instead of 0.43 um. Y's column stands 0.17 um clear of that run, which puts Y's contacts 0.23 um from the inverter's gate. The diffusion then ends 3.25 um from the left side, the cell needs 3.385 um with the kit's clearance, and eight sites leave 0.295 um spare at the right.
+
+6. Fingers
+==========
+
+A device of the cell table whose width is k times 0.42 um, for k of 1 to 3, is drawn as k fingers of 0.42 um in its row. The fingers stand side by side and share the diffusion contacts between them, and each finger's poly reaches a gate contact of the device's gate net. eladia/layout/ecrl.py takes k from each device's width and picks the plan by the cell's name and the finger count of every device. A cell at the table's widths gets the plans of section 4, so the committed layouts are unchanged. Any other width, and any set of counts with no plan, stops the build with the devices and counts it could not draw.
+
+The plan of el_ecrl_buf_1 with MN1 and MN2 of two fingers each folds each evaluation device round its output. The n row runs VGND, MN1, Y, MN1, VGND, MN2, Y_N, MN2, VGND, one diffusion with the contacts at the least pitch inside each device. Y and Y_N climb straight up from their contacts between the fingers, and each climb carries the pull-up contact of its gate net. The two MN1 fingers join on poly at the height of the n gate contacts under the Y climb, with the A_N contact at the left of the row. The MN2 fingers join in the same way under Y_N, with the A contact at the right. The pair stands 0.215 um further right than in el_ecrl_buf_1, so that MP2 drops straight onto the Y climb, and Y_N crosses back to its p contact on met1 along the 1.87 um track as before.
+
+6.1 Building a variant
+----------------------
+
+A sizing study builds a variant from a CDL of its own, in a build folder of its own, without a change to the cell table. The command below builds el_ecrl_buf_1 with MP1 and MP2 at W_p and MN1 and MN2 at W_n, given in FILE.
+
+.. code-block:: sh
+
+   build/venv/bin/eladia build el_ecrl_buf_1 --schematic FILE --build DIR
+
+FILE is a copy of build/views/el_ecrl_buf_1.cdl with the w= values changed. It must list the table's devices by name, with the table's terminals, bulk, model and length, and the build stops on any other difference. The layout follows the widths of FILE. The steps of section 3 then write into DIR, and DIR/views holds the CDL, .mag and LEF of the variant.
+
+signoff extract reads the views that its configuration names and writes into build/ of the folder it runs in. For a build folder other than build/ of the repository, the build therefore writes DIR/signoff/variant.toml, which names the views in DIR/views and includes signoff/eladia.limits.toml, and runs signoff extract in DIR. The extracted netlist is moved to DIR/extracted/el_ecrl_buf_1.spice, where ``eladia sim --build DIR`` looks for it. signoff extract stops on any mismatch with FILE, and so does the build.
+
+The schematic lists each device once at its whole width. signoff's lvs merges parallel devices before it compares sizes, so the fingers of one device match it as one device of the summed width. The extracted netlist lists every finger as a device of 0.42 um.
+
+6.2 Drawn variants
+------------------
+
+The table below lists the widths of el_ecrl_buf_1 that the generator draws and those it does not. Sites and area of the drawn variant come from the lef and lvs items of ``signoff run signoff/eladia.toml --only drc,lvs,abutment,lef,pex,original``, run on a scratch copy of the repository in which the el_ecrl_buf_1 entry of the configuration named the variant's .mag, CDL and LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP1, MP2 (um)
+     - MN1, MN2 (um)
+     - Fingers
+     - Sites
+     - Area (um2)
+     - State
+   * - 0.42
+     - 0.42
+     - 1, 1
+     - 4
+     - 5.0048
+     - committed, section 5
+   * - 0.42
+     - 0.84
+     - 1, 2
+     - 6
+     - 7.5072
+     - drawn
+   * - 0.84
+     - 0.42 or 0.84
+     - 2, 1 or 2
+     - none
+     - none
+     - no plan
+   * - any
+     - 1.26
+     - any, 3
+     - none
+     - none
+     - no plan
+   * - 1.26
+     - any
+     - 3, any
+     - none
+     - none
+     - no plan
+
+On the variant at 0.42 um and 0.84 um that run found no DRC violation and no abutment violation, matched the four devices and nine ports, and passed the LEF and original checks. tests/test_fingers.py builds it, checks the fingers of the plan, and routes its LEF beside hd cells in all four orientations as tests/test_route.py routes the committed cells.
+
+A pull-up of two fingers puts PC on at least two contacts of the p row. The finishing step joins PC's li1 to its met1 track with one mcon, and the generator refuses a net on two li1 pieces, so no plan has a second PC contact. An evaluation device of three fingers puts its output on two contacts of the n row, and no plan was drawn that joins them beside the gate contacts of the band. el_ecrl_nand2_1 has no fingered plan.

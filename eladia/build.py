@@ -91,14 +91,14 @@ def write_schematic(cell, work, schematic=None):
         except OSError as error:
             raise BuildError(f"cannot read schematic {schematic}: {error.strerror}")
     try:
-        netlist.check(cell, text)
+        cell = netlist.sized(cell, text)
     except netlist.NetlistError as error:
         raise BuildError(f"schematic of {cell.name}: {error}")
     path = work / f"{cell.name}.cdl"
     path.write_text(text)
     placer = work / f"{cell.name}.placer.sp"
     placer.write_text(netlist.placer_netlist(cell))
-    return path, placer
+    return cell, path, placer
 
 
 def place_and_route(cell, placer_netlist, work):
@@ -229,7 +229,9 @@ def build_cell(name, build=ROOT / "build", schematic=None, log=print):
     work = Path(tempfile.mkdtemp(prefix=f"{cell.name}.", dir=build))
     try:
         log(f"{cell.name}: schematic")
-        cdl, placer = write_schematic(cell, work, schematic)
+        # The layout follows the schematic's widths, so a variant drawn
+        # from its own CDL needs no change to the table
+        cell, cdl, placer = write_schematic(cell, work, schematic)
         # lclayout 0.0.18 found no clean layout for the ECRL cells or the
         # interface cells, so every cell with a drawing plan is drawn by the
         # project's generator
@@ -275,8 +277,44 @@ def schematics(build=ROOT / "build"):
 def extract(names, config="signoff/eladia.toml", build=ROOT / "build"):
     log = build / "logs" / "extract.log"
     log.parent.mkdir(parents=True, exist_ok=True)
+    if build.resolve() != (ROOT / "build").resolve():
+        extract_apart(names, build, log)
+        return
     run(["signoff", "extract", config, *names], log, cwd=ROOT)
     for name in names:
         spice = build / "extracted" / f"{name}.spice"
         if not spice.is_file():
             raise BuildError(f"signoff extract wrote no {spice.relative_to(ROOT)}")
+
+
+VARIANT = """\
+include = "{limits}"
+
+[library]
+cells     = [{cells}]
+layout    = "views/{{cell}}.mag"
+schematic = "views/{{cell}}.cdl"
+lef       = ["views/{{cell}}.lef"]
+joined    = ["VGND", "VPWR"]
+"""
+
+
+def extract_apart(names, build, log):
+    """signoff extract on the views of another build folder.
+
+    signoff reads the committed views of the repository and writes into
+    its build/, so the folder gets a configuration of its own naming its
+    views, and signoff runs with the folder as its root.
+    """
+    config = build / "signoff" / "variant.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text(VARIANT.format(limits=ROOT / "signoff" / "eladia.limits.toml",
+                                     cells=", ".join(f'"{name}"' for name in names)))
+    run(["signoff", "extract", str(config.relative_to(build)), *names], log, cwd=build)
+    for name in names:
+        written = build / "build" / "extracted" / f"{name}.spice"
+        if not written.is_file():
+            raise BuildError(f"signoff extract wrote no {written}")
+        target = build / "extracted" / written.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(written, target)

@@ -2,7 +2,7 @@
 # cells.py   Cell table of the eladia library
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 NFET = "nfet_01v8"
 PFET = "pfet_01v8_hvt"
@@ -185,6 +185,15 @@ LAID_OUT = ("el_ecrl_buf_1", "el_ecrl_nand2_1", "el_ecrl_xor2_1", "el_cmos2ad_1"
 
 class UnknownCell(KeyError):
     pass
+
+
+def resized(cell, widths):
+    """The cell with the named devices at other widths, in um."""
+    unknown = sorted(set(widths) - {device.name for device in cell.devices})
+    if unknown:
+        raise UnknownCell(f"{cell.name} has no device {', '.join(unknown)}")
+    return replace(cell, devices=tuple(replace(device, width=widths.get(device.name, device.width))
+                                       for device in cell.devices))
 
 
 def cell(name):

@@ -45,16 +45,20 @@ HD_LOADS = (((4, "B"), 2), ((1, "A"), 2), ((0, "A"), 3), ((1, "B"), 3),
 # Test row
 # ----------------------------------------------------------------------
 
-def cell_width(cell):
-    lef = (ROOT / "cells" / cell.name / f"{cell.name}.lef").read_text()
+def committed_lef(cell):
+    return ROOT / "cells" / cell.name / f"{cell.name}.lef"
+
+
+def cell_width(cell, lef=None):
+    lef = (lef or committed_lef(cell)).read_text()
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef, re.M)
     assert match, f"the LEF of {cell.name} gives no SIZE"
     return float(match[1])
 
 
-def row_netlist(cell):
+def row_netlist(cell, lef=None):
     """Verilog, placement lines and die size of two rows round four copies."""
-    width = cell_width(cell)
+    width = cell_width(cell, lef)
     instances, placement = [], []
     eladia, hd = [], []
     for row, (first, second, neighbours) in enumerate(ROWS):
@@ -118,8 +122,8 @@ def row_netlist(cell):
     return "\n".join(lines) + "\n", "\n".join(placement) + "\n", (die, 2 * HEIGHT), eladia
 
 
-def route(cell, folder):
-    verilog, placement, (width, height), duts = row_netlist(cell)
+def route(cell, folder, lef=None):
+    verilog, placement, (width, height), duts = row_netlist(cell, lef)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "route_row.v").write_text(verilog)
     (folder / "placement.txt").write_text(placement)
@@ -130,7 +134,7 @@ def route(cell, folder):
         pytest.fail("FLOW_HOME does not hold the sky130hd platform")
     environment = dict(os.environ,
                        ROUTE_PLATFORM=str(platform),
-                       ROUTE_LEFS=str(ROOT / "cells" / cell.name / f"{cell.name}.lef"),
+                       ROUTE_LEFS=str(lef or committed_lef(cell)),
                        ROUTE_VERILOG=str(folder / "route_row.v"), ROUTE_TOP="route_row",
                        ROUTE_PLACEMENT=str(folder / "placement.txt"),
                        ROUTE_SIZE=f"{width:.3f} {height:.3f}", ROUTE_OUT=str(folder))

@@ -32,6 +32,7 @@ GATE_EXTENSION = 0.13     # poly.8
 POLY_SPACE     = 0.21     # poly.2
 LI1_SPACE      = 0.17     # li.3
 CHANNEL        = 0.42
+FINGERS        = (1, 2, 3)  # fingers of CHANNEL a device may be drawn as
 DIFF_SPACE     = 0.27     # difftap.3
 
 # Clearance to the cell side that the kit's own cells keep, so that any
@@ -110,12 +111,14 @@ class Gate:
 class Pad:
     """A poly contact of a gate, its licon centred at x in a contact row.
 
-    The gates in joins share the contact through poly that the plan draws.
+    The gates in joins share the contact through poly that the plan draws,
+    as do the other fingers of a device drawn as several.
     """
     device: str
     x:      float
     level:  float
     joins:  tuple = ()
+    finger: int = 0
 
 
 @dataclass(frozen=True)
@@ -364,12 +367,68 @@ PLANS = {
 }
 
 
+# ----------------------------------------------------------------------
+# Fingered plans
+# ----------------------------------------------------------------------
+
+# Each evaluation device of the buffer folds round its output, which
+# climbs between its two fingers and carries the pull-up contact of its
+# gate net. The fingers of MN1 and MN2 join on poly at the height of the
+# n gate contacts, under that climb, with the A_N contact at the left end
+# and the A contact right of the Y_N climb. The pair stands one contact
+# pitch right of the first buffer's so that MP2 drops straight onto the
+# Y climb.
+BUF_1_N2 = Plan(
+    sites=6,
+    nfets=(Contact("VGND", 0.295), Gate("MN1", 0.51), Contact("Y", 0.725), Gate("MN1", 0.94),
+           Contact("VGND", 1.155), Gate("MN2", 1.55), Contact("Y_N", 1.765), Gate("MN2", 1.98),
+           Contact("VGND", 2.195)),
+    pfets=pair(0.51, 1.42),
+    pads=(Pad("MN1", 0.34, LOW), Pad("MN2", 2.11, LOW, finger=1),
+          Pad("MP2", 0.725, UPPER), Pad("MP1", 1.765, UPPER)),
+    poly=tied("A_N", 0.94, 0.34) + tied("A", 1.55, 2.11),
+    li1=(column("Y", 0.725, FOOT, TRACK[1]),
+         ("Y",   0.64,  TRACK[0],  1.505, TRACK[1]),
+         ("Y",   1.335, TRACK[0],  1.505, HEAD),
+         ("PC",  0.88,  PC_LI1[0], 1.05,  PC_LI1[1]),
+         column("A_N", 0.34, N_PAD[0]),
+         column("A", 2.11, N_PAD[0]),
+         column("Y_N", 1.765, FOOT, CLIMB)),
+    crossing=("Y_N", ((1.765, TRACKS[5]), (0.51, TRACKS[5]), (0.51, P_MCON))),
+    labels=(("A_N", 0.34, 0.93), ("A", 2.11, 0.93), ("Y", 0.725, 1.00),
+            ("Y_N", 1.765, 1.00), ("PC", 0.965, 2.21)),
+)
+
+FINGERED = {
+    ("el_ecrl_buf_1", (("MP1", 1), ("MP2", 1), ("MN1", 2), ("MN2", 2))): BUF_1_N2,
+}
+
+
+def fingers(device):
+    """Number of CHANNEL-wide fingers that make up a device's width."""
+    count = round(device.width / CHANNEL)
+    if count not in FINGERS or abs(count * CHANNEL - device.width) > 1e-6:
+        raise DrawError(f"{device.name} is {device.width} um wide, not {FINGERS[0]} to "
+                        f"{FINGERS[-1]} fingers of {CHANNEL} um")
+    return count
+
+
+def finger_counts(cell):
+    return tuple((device.name, fingers(device)) for device in cell.devices)
+
+
 def plan_of(cell):
-    try:
-        return PLANS[cell.name]
-    except KeyError:
+    if cell.name not in PLANS:
         raise DrawError(f"{cell.name} has no ECRL layout plan; planned cells are "
-                        f"{', '.join(sorted(PLANS))}") from None
+                        f"{', '.join(sorted(PLANS))}")
+    counts = finger_counts(cell)
+    if all(count == 1 for _, count in counts):
+        return PLANS[cell.name]
+    try:
+        return FINGERED[cell.name, counts]
+    except KeyError:
+        wide = ", ".join(f"{name} {count}" for name, count in counts if count > 1)
+        raise DrawError(f"{cell.name} has no plan with the fingers {wide}") from None
 
 
 # ----------------------------------------------------------------------
@@ -427,8 +486,14 @@ def check_plan(cell, plan):
                 raise DrawError(f"{cell.name}: {item.device} sits between {sorted(sides)}, "
                                 f"not its drain {device.drain} and source {device.source}")
             seen.append(item.device)
-    if sorted(seen) != sorted(devices):
-        raise DrawError(f"{cell.name}: the plan draws {sorted(seen)}, the cell has {sorted(devices)}")
+    wanted = sorted(name for name, count in finger_counts(cell) for _ in range(count))
+    if sorted(seen) != wanted:
+        raise DrawError(f"{cell.name}: the plan draws the gates {sorted(seen)}, "
+                        f"the cell's fingers are {wanted}")
+    for pad in plan.pads:
+        if not 0 <= pad.finger < seen.count(pad.device):
+            raise DrawError(f"{cell.name}: the {pad.device} contact is on finger {pad.finger}, "
+                            f"which the plan does not draw")
     padded = sorted(name for pad in plan.pads for name in (pad.device,) + pad.joins)
     if padded != sorted(devices):
         raise DrawError(f"{cell.name}: gate contacts on {padded}, one per device needed")
@@ -477,7 +542,7 @@ def draw_row(canvas, row, bottom, licon, rail):
     ends = {}
     for item in row:
         if isinstance(item, Gate):
-            ends[item.device] = (item.x, bottom - GATE_EXTENSION, top + GATE_EXTENSION)
+            ends.setdefault(item.device, []).append((item.x, bottom - GATE_EXTENSION, top + GATE_EXTENSION))
             canvas.rect(POLY, item.x - GATE_LENGTH / 2, bottom - GATE_EXTENSION,
                         item.x + GATE_LENGTH / 2, top + GATE_EXTENSION)
             canvas.gates.append((item.device, db.Box(um(item.x) - 1, um(bottom), um(item.x) + 1, um(top))))
@@ -540,7 +605,7 @@ def render(cell, plan):
     ends = draw_row(canvas, plan.nfets, N_BOTTOM, N_LICON, ("VGND", RAIL_LI1))
     ends.update(draw_row(canvas, plan.pfets, P_BOTTOM, P_LICON, ("VPWR", HEIGHT - RAIL_LI1)))
     for pad in plan.pads:
-        draw_pad(canvas, pad, ends[pad.device], devices[pad.device].gate)
+        draw_pad(canvas, pad, ends[pad.device][pad.finger], devices[pad.device].gate)
     for net, left, bottom, right, top in plan.poly:
         canvas.rect(POLY, left, bottom, right, top)
     for net, left, bottom, right, top in plan.li1:

@@ -24,6 +24,7 @@ The package installs one command, `eladia`.
 | Command | State |
 |---|---|
 | `eladia build [CELL ...]` | writes the CDL of every cell and lays out the named cells, or every laid-out cell, into build/ |
+| `eladia build CELL --schematic FILE --build DIR` | lays out one cell at the widths of FILE into DIR and extracts it there, drawing a wide device as fingers (doc/layout.rst, section 6) |
 | `eladia char --corner C[,C]` | characterises the laid-out cells into build/lib/eladia__C.lib, the PC-clocked cells by eladia.char and el_ad2cmos_1 by eladia.sense |
 | `eladia sim CELL --corner C[,C]` | runs the eval bench of one laid-out cell at each named corner in one ngspice session and prints its swing, margin, correct and energy per PC cycle with toggling and constant data (eladia eval bench, section 5) |
 | `eladia sim CELL --chain --corner C` | measures the energy per cycle of the cell as a stage in a chain beside its nearest hd cell in the same ngspice run, at 1, 10 and 50 MHz (eladia energy per cycle beside the kit) |
@@ -37,7 +38,7 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 
 | Document | Contents |
 |---|---|
-| doc/layout.rst | template, technology file, layout flow, cell widths |
+| doc/layout.rst | template, technology file, layout flow, cell widths, fingers |
 | doc/models.rst | behaviour, Liberty and Verilog models, characterisation |
 | doc/eval.rst | eval bench, swing, margin and correct figures of the specification |
 | doc/energy.rst | energy per cycle in a chain beside the nearest hd cells, and the split of the ECRL loss |
