@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, build, cells, chain, char, liberty, netlist, sim
+from . import bench, build, cells, chain, char, liberty, mc, netlist, sim
 
 
 def command_build(args):
@@ -37,6 +37,15 @@ def command_sim(args):
         return
     found = sim.simulate(args.cell, args.corner, Path(args.build))
     print(sim.table(args.cell, found))
+
+
+def command_mc(args):
+    build_dir = Path(args.build)
+    corner, found = mc.run(args.cell, args.corner, args.runs, args.first_seed, build_dir,
+                           global_spread=args.global_spread)
+    result = mc.summary(args.cell, corner, found, args.global_spread)
+    print(mc.table(result))
+    print(f"eladia mc: wrote {mc.write(result, build_dir)}")
 
 
 def not_built(args):
@@ -74,8 +83,21 @@ def parser():
                                "at 1, 10 and 50 MHz")
     evaluate.set_defaults(run=command_sim)
 
-    for name in ("mc", "block"):
-        commands.add_parser(name).set_defaults(run=not_built)
+    sample = commands.add_parser("mc", help="run the eval bench of one cell over mismatch samples")
+    sample.add_argument("cell", help="a laid-out cell")
+    sample.add_argument("--runs", type=int, required=True, help="number of samples")
+    sample.add_argument("--corner", required=True,
+                        help="corner name, tt and ss standing for the full names; "
+                             "samples are drawn from its process's mismatch section")
+    sample.add_argument("--first-seed", type=int, default=1, help="seed of the first sample (default: 1)")
+    sample.add_argument("--global", dest="global_spread", action="store_true",
+                        help="draw from the kit's mc section, global process spread around tt with no "
+                             "mismatch, in place of the corner's mismatch section")
+    sample.add_argument("--build", default=str(build.ROOT / "build"),
+                        help="build folder with extracted/ (default: build/ of the repository)")
+    sample.set_defaults(run=command_mc)
+
+    commands.add_parser("block").set_defaults(run=not_built)
     return top
 
 
@@ -83,8 +105,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (build.BuildError, cells.UnknownCell, netlist.NetlistError,
-            char.CharError, liberty.FiguresError, bench.BenchError, sim.SimError, chain.ChainError) as error:
+    except (build.BuildError, cells.UnknownCell, netlist.NetlistError, char.CharError, liberty.FiguresError,
+            bench.BenchError, sim.SimError, chain.ChainError, mc.McError) as error:
         message = error.args[0] if isinstance(error, KeyError) else str(error)
         print(f"eladia: {message}", file=sys.stderr)
         return 2
