@@ -129,7 +129,7 @@ eladia.rules reads the rules from the installed sky130A.tech. tests/test_rules.p
      - ``signoff extract`` on the committed .mag
      - build/extracted/CELL.spice
 
-The finishing step draws the rails and rail contacts, nwell, hvtp, nsdm, psdm, npc, areaid.standardc and prBoundary from the template. It turns the li1 under each signal label into a pin, and puts PC on the met1 track at y = 2.21 um with one mcon down to PC's li1. The PC wire is 0.14 um wide and only the mcon's landing pad is 0.23 um tall, so that a via on the 1.87 um track can stand beside it. The wire stops 0.17 um short of each side, because a neighbour may run on another phase, and it stops short of any other met1 of the cell by the met1 spacing. el_ad2cmos_1 has no PC and gets no met1 besides its rails. VPB is labelled on the n-well and VNB on the p-well pin layer.
+The finishing step draws the rails and rail contacts, nwell, hvtp, nsdm, psdm, npc, areaid.standardc and prBoundary from the template. It turns the li1 under each signal label into a pin, and puts PC on the met1 track at y = 2.21 um with one mcon down to PC's li1. The PC wire is 0.14 um wide and only the mcon's landing pad is 0.23 um tall, so that a via on the 1.87 um track can stand beside it. The wire stops 0.17 um short of each side, because a neighbour may run on another phase, and it stops short of any other met1 of the cell by the met1 spacing. A raw layout whose PC li1 already meets a met1 bus through an mcon keeps that bus as the PC pin, and the finishing step adds no wire of its own (section 6). It stops the build when the bus comes nearer than 0.17 um to a side, runs along no met1 track, is one of two met1 pieces on PC's li1, or misses the PC label. el_ad2cmos_1 has no PC and gets no met1 besides its rails. VPB is labelled on the n-well and VNB on the p-well pin layer.
 
 Magic writes the LEF with every piece of li1 and met1 of a net in that net's pin, so a met1 wire of a signal net is part of its pin. Magic writes no cut layer, so the build adds every mcon of the cell to the LEF as an obstruction, as the kit's LEFs list theirs.
 
@@ -311,10 +311,44 @@ A device of the cell table whose width is k times 0.42 um, for k of 1 to 3, is d
 
 The plan of el_ecrl_buf_1 with MN1 and MN2 of two fingers each folds each evaluation device round its output. The n row runs VGND, MN1, Y, MN1, VGND, MN2, Y_N, MN2, VGND, one diffusion with the contacts at the least pitch inside each device. Y and Y_N climb straight up from their contacts between the fingers, and each climb carries the pull-up contact of its gate net. The two MN1 fingers join on poly at the height of the n gate contacts under the Y climb, with the A_N contact at the left of the row. The MN2 fingers join in the same way under Y_N, with the A contact at the right. The pair stands 0.215 um further right than in el_ecrl_buf_1, so that MP2 drops straight onto the Y climb, and Y_N crosses back to its p contact on met1 along the 1.87 um track as before.
 
-6.1 Building a variant
+6.1 Folded pull-ups
+-------------------
+
+Pull-ups MP1 and MP2 of two fingers each fold round the outputs in one p diffusion, ordered PC, MP2, Y_N, MP2, PC, MP1, Y, MP1, PC at the least pitch of 0.43 um between contacts. PC lands on three contacts and each output on one. The three plans that draw them share this p row and the wiring of the pair, listed below.
+
+* li1 cannot join the PC contacts, since the VPWR strip leaves no room above them. A met1 bus along the 2.21 um track joins them instead, with one mcon on each contact, and becomes the PC pin. The bus starts 0.17 um from the left side, the margin the finishing step keeps for PC.
+* The second finger of each pull-up is carried down and across on poly to the gate contact of the first, at the height of the p gate contacts. The MP2 contact stays at 0.51 um, clear of the A_N or A column, and the MP1 contact sits on the Y_N climb.
+* Y climbs the left edge and runs along a li1 lane at y = 1.445 um to 1.615 um, under the Y_N contact, to a column that rises to its own p contact. The lane carries the MP2 contact.
+* Y_N leaves its p contact downward to an mcon on the 1.87 um track and reaches its climb on met1 along that track. The landing pads of the PC bus stand only 0.11 um above those of a crossing on that track, so each landing pad of the crossing stands at least the met1 spacing to the side of them.
+
+The plans differ where the crossing meets the Y_N climb, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Y_N climb
+     - Crossing lands
+     - Other change
+   * - el_ecrl_buf_1
+     - x = 2.465 um, one pitch past the last PC contact
+     - on the 1.87 um track
+     - Y_N runs along the n contact row to its climb
+   * - el_ecrl_nand2_1
+     - x = 2.07 um, under the last PC contact, as in section 4
+     - at y = 1.56 um, 0.14 um over a landing pad on the 1.19 um track, and rises to the track flush with the left edge of its landing pad
+     - none
+   * - el_cmos2ad_1
+     - x = 2.07 um, as in el_ecrl_nand2_1
+     - as in el_ecrl_nand2_1
+     - the inverter stands at 2.555 um, the diffusion spacing past the pair, and A_N's wire along the 1.19 um track passes under the landing pad
+
+A rise from the centre of the lowered landing pad would leave a notch of met1 0.125 um wide under the crossing. The signoff run on the first el_ecrl_nand2_1 drawn that way failed met1.2 there, in Magic and in KLayout.
+
+6.2 Building a variant
 ----------------------
 
-A sizing study builds a variant from a CDL of its own, in a build folder of its own, without a change to the cell table. The command below builds el_ecrl_buf_1 with MP1 and MP2 at W_p and MN1 and MN2 at W_n, given in FILE.
+A sizing study builds a variant from a CDL of its own, in a build folder of its own, without a change to the cell table. The command below builds el_ecrl_buf_1 with MP1 and MP2 at W_p and MN1 and MN2 at W_n, given in FILE. Any other laid-out cell is built the same way.
 
 .. code-block:: sh
 
@@ -322,55 +356,105 @@ A sizing study builds a variant from a CDL of its own, in a build folder of its 
 
 FILE is a copy of build/views/el_ecrl_buf_1.cdl with the w= values changed. It must list the table's devices by name, with the table's terminals, bulk, model and length, and the build stops on any other difference. The layout follows the widths of FILE. The steps of section 3 then write into DIR, and DIR/views holds the CDL, .mag and LEF of the variant.
 
-signoff extract reads the views that its configuration names and writes into build/ of the folder it runs in. For a build folder other than build/ of the repository, the build therefore writes DIR/signoff/variant.toml, which names the views in DIR/views and includes signoff/eladia.limits.toml, and runs signoff extract in DIR. The extracted netlist is moved to DIR/extracted/el_ecrl_buf_1.spice, where ``eladia sim --build DIR`` looks for it. signoff extract stops on any mismatch with FILE, and so does the build.
+signoff extract reads the views that its configuration names and writes into build/ of the folder it runs in. For a build folder other than build/ of the repository, the build therefore writes DIR/signoff/variant.toml, which names the views in DIR/views and includes signoff/eladia.limits.toml, and runs signoff extract in DIR. The extracted netlist is moved to DIR/extracted/CELL.spice, where ``eladia sim --build DIR`` looks for it. signoff extract stops on any mismatch with FILE, and so does the build.
 
 The schematic lists each device once at its whole width. signoff's lvs merges parallel devices before it compares sizes, so the fingers of one device match it as one device of the summed width. The extracted netlist lists every finger as a device of 0.42 um.
 
-6.2 Drawn variants
+6.3 Drawn variants
 ------------------
 
-The table below lists the widths of el_ecrl_buf_1 that the generator draws and those it does not. Sites and area of the drawn variant come from the lef and lvs items of ``signoff run signoff/eladia.toml --only drc,lvs,abutment,lef,pex,original``, run on a scratch copy of the repository in which the el_ecrl_buf_1 entry of the configuration named the variant's .mag, CDL and LEF.
+The table below lists the widths that the generator draws and those it does not. Sites and area of each drawn variant come from the lef and lvs items of ``signoff run signoff/eladia.toml --only drc,lvs,abutment,lef,pex,original``, run on a scratch copy of the repository in which the cell's entry of the configuration named the variant's .mag, CDL and LEF.
 
 .. list-table::
    :header-rows: 1
 
-   * - MP1, MP2 (um)
-     - MN1, MN2 (um)
+   * - Cell
+     - MP1, MP2 (um)
+     - Evaluation devices (um)
      - Fingers
      - Sites
      - Area (um2)
      - State
-   * - 0.42
+   * - el_ecrl_buf_1
+     - 0.42
      - 0.42
      - 1, 1
      - 4
      - 5.0048
      - committed, section 5
-   * - 0.42
+   * - el_ecrl_buf_1
+     - 0.42
      - 0.84
      - 1, 2
      - 6
      - 7.5072
      - drawn
-   * - 0.84
-     - 0.42 or 0.84
-     - 2, 1 or 2
+   * - el_ecrl_buf_1
+     - 0.84
+     - 0.42
+     - 2, 1
+     - 6
+     - 7.5072
+     - drawn
+   * - el_ecrl_buf_1
+     - 0.84
+     - 0.84
+     - 2, 2
      - none
      - none
      - no plan
-   * - any
+   * - el_ecrl_buf_1
+     - any
      - 1.26
      - any, 3
      - none
      - none
      - no plan
-   * - 1.26
+   * - el_ecrl_buf_1
+     - 1.26
      - any
      - 3, any
      - none
      - none
      - no plan
+   * - el_ecrl_nand2_1
+     - 0.42
+     - 0.42
+     - 1, 1
+     - 6
+     - 7.5072
+     - committed, section 5
+   * - el_ecrl_nand2_1
+     - 0.84
+     - 0.42
+     - 2, 1
+     - 6
+     - 7.5072
+     - drawn
+   * - el_ecrl_nand2_1
+     - any
+     - 0.84 or more
+     - any, 2 or 3
+     - none
+     - none
+     - no plan
+   * - el_cmos2ad_1
+     - 0.42
+     - 0.42
+     - 1, 1
+     - 6
+     - 7.5072
+     - committed, section 5
+   * - el_cmos2ad_1
+     - 0.84
+     - 0.42
+     - 2, 1
+     - 8
+     - 10.0096
+     - drawn
 
-On the variant at 0.42 um and 0.84 um that run found no DRC violation and no abutment violation, matched the four devices and nine ports, and passed the LEF and original checks. tests/test_fingers.py builds it, checks the fingers of the plan, and routes its LEF beside hd cells in all four orientations as tests/test_route.py routes the committed cells.
+On each drawn variant that run found no DRC violation and no abutment violation, matched every device and port, and passed the LEF and original checks. It matched four devices and nine ports on el_ecrl_buf_1, six devices and eleven ports on el_ecrl_nand2_1, and six devices and eight ports on el_cmos2ad_1. tests/test_fingers.py builds each drawn variant, compares the widths of its extracted fingers, its LEF width and the tracks each pin reaches, and routes its LEF beside hd cells in all four orientations as tests/test_route.py routes the committed cells.
 
-A pull-up of two fingers puts PC on at least two contacts of the p row. The finishing step joins PC's li1 to its met1 track with one mcon, and the generator refuses a net on two li1 pieces, so no plan has a second PC contact. An evaluation device of three fingers puts its output on two contacts of the n row, and no plan was drawn that joins them beside the gate contacts of the band. el_ecrl_nand2_1 has no fingered plan.
+The folded pull-ups leave el_ecrl_nand2_1 at the six sites of its committed layout. el_ecrl_buf_1 grows from four sites to six, because the folded p row ends at 2.16 um and its Y_N climb stands one pitch past the last PC contact. el_cmos2ad_1 grows from six sites to eight, because its inverter needs a p island of its own the diffusion spacing past the pair. Any set of widths of the three cells that the table does not list has no plan.
+
+An evaluation device of three fingers puts its output on two contacts of the n row, and no plan was drawn that joins them beside the gate contacts of the band. No plan combines folded pull-ups with a folded evaluation tree, and el_ecrl_nand2_1 has no plan with a tree of two fingers. A pull-up of three fingers has no plan either.

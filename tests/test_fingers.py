@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from eladia import build, cells, cli, netlist
-from eladia.layout import ecrl
+from eladia.layout import ecrl, finish
 
 from test_route import pin_tracks, read_lef, route, verdict
 
@@ -21,6 +21,20 @@ def variant(pull_up, evaluation):
 
 
 WIDE_TREE = variant(0.42, 0.84)
+
+
+def pulled_up(name):
+    return cells.resized(cells.cell(name), {"MP1": 0.84, "MP2": 0.84})
+
+
+# Cell at the widths of each drawn variant, its plan and its width in sites
+VARIANTS = {
+    "buf_tree":     (WIDE_TREE,                    ecrl.BUF_1_N2,     6),
+    "buf_pull":     (pulled_up("el_ecrl_buf_1"),   ecrl.BUF_1_P2,     6),
+    "nand2_pull":   (pulled_up("el_ecrl_nand2_1"), ecrl.NAND2_1_P2,   6),
+    "cmos2ad_pull": (pulled_up("el_cmos2ad_1"),    ecrl.CMOS2AD_1_P2, 8),
+}
+PULL_UPS = ("buf_pull", "nand2_pull", "cmos2ad_pull")
 
 
 # ----------------------------------------------------------------------
@@ -43,13 +57,15 @@ def test_table_widths_keep_the_committed_plans():
         assert ecrl.plan_of(cells.cell(name)) is ecrl.PLANS[name]
 
 
-def test_wide_tree_takes_its_fingered_plan():
-    assert ecrl.plan_of(WIDE_TREE) is ecrl.BUF_1_N2
+@pytest.mark.parametrize("key", sorted(VARIANTS))
+def test_each_variant_takes_its_fingered_plan(key):
+    cell, plan, _ = VARIANTS[key]
+    assert ecrl.plan_of(cell) is plan
 
 
 def test_unplanned_fingers_are_named():
-    with pytest.raises(ecrl.DrawError, match="no plan with the fingers MP1 2, MP2 2"):
-        ecrl.plan_of(variant(0.84, 0.42))
+    with pytest.raises(ecrl.DrawError, match="no plan with the fingers MP1 2, MP2 2, MN1 2, MN2 2"):
+        ecrl.plan_of(variant(0.84, 0.84))
 
 
 # ----------------------------------------------------------------------
@@ -123,23 +139,199 @@ def test_fingers_share_their_diffusion_contacts():
                for index in gates)
 
 
-def test_wide_tree_fills_whole_sites(tmp_path):
-    assert ecrl.draw(WIDE_TREE, tmp_path / "raw.gds") == 6
+@pytest.mark.parametrize("key", sorted(VARIANTS))
+def test_variant_fills_whole_sites(key, tmp_path):
+    cell, _, sites = VARIANTS[key]
+    assert ecrl.draw(cell, tmp_path / "raw.gds") == sites
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for a pull-up of two or "
-                                       "three fingers or an evaluation tree of three")
-@pytest.mark.parametrize("pull_up, evaluation", [(0.84, 0.42), (0.84, 0.84), (0.42, 1.26), (1.26, 0.42),
-                                                 (1.26, 1.26)])
+@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for pull-ups and an "
+                                       "evaluation tree both of two fingers, or for a device of three")
+@pytest.mark.parametrize("pull_up, evaluation", [(0.84, 0.84), (0.42, 1.26), (1.26, 0.42), (1.26, 1.26)])
 def test_other_buffer_widths_are_drawn(pull_up, evaluation):
     ecrl.render(variant(pull_up, evaluation), ecrl.plan_of(variant(pull_up, evaluation)))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no fingered plan for el_ecrl_nand2_1")
+@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for an el_ecrl_nand2_1 tree "
+                                       "of two fingers")
 def test_wide_nand2_tree_is_drawn():
     nand2 = cells.cell("el_ecrl_nand2_1")
     wide = cells.resized(nand2, {device.name: 0.84 for device in nand2.devices if device.model == cells.NFET})
     ecrl.render(wide, ecrl.plan_of(wide))
+
+
+# ----------------------------------------------------------------------
+# Folded pull-ups
+# ----------------------------------------------------------------------
+
+def on_bus(met1):
+    """The met1 under the PC label of the folded plans."""
+    label = db.Box(ecrl.um(ecrl.FOLDED[0].x), ecrl.um(2.21), ecrl.um(ecrl.FOLDED[0].x), ecrl.um(2.21))
+    return met1.interacting(db.Region(label.enlarged(1)))
+
+
+def test_folded_pair_shares_its_diffusion():
+    row = ecrl.FOLDED
+    assert len(ecrl.islands(row)) == 1
+    assert [item.net for item in row if isinstance(item, ecrl.Contact)] == ["PC", "Y_N", "PC", "Y", "PC"]
+    assert [item.device for item in row if isinstance(item, ecrl.Gate)] == ["MP2", "MP2", "MP1", "MP1"]
+
+
+@pytest.mark.parametrize("key", PULL_UPS)
+def test_each_pull_up_finger_reaches_a_contact_of_its_gate_net(key):
+    cell, plan, _ = VARIANTS[key]
+    gates = {device.name: device.gate for device in cell.devices}
+    found = poly_nets(ecrl.render(cell, plan))
+    assert sorted(device for device, _ in found if device in ("MP1", "MP2")) == ["MP1", "MP1", "MP2", "MP2"]
+    for device, nets in found:
+        assert nets == {gates[device]}, f"a {device} finger reaches {sorted(nets)}"
+
+
+@pytest.mark.parametrize("key", PULL_UPS)
+def test_each_pc_contact_lands_on_the_bus(key):
+    cell, plan, _ = VARIANTS[key]
+    canvas = ecrl.render(cell, plan)
+    bus = on_bus(canvas.region(ecrl.MET1))
+    cuts = canvas.region(ecrl.MCON) & bus
+    xs = sorted(ecrl.um(item.x) for item in plan.pfets if isinstance(item, ecrl.Contact) and item.net == "PC")
+    assert sorted(cut.bbox().center().x for cut in cuts.each()) == xs
+
+
+@pytest.mark.parametrize("kept, pieces", [((), 3), ((0,), 2), ((1,), 2)])
+def test_pc_without_its_whole_bus_is_refused(kept, pieces):
+    plan = ecrl.BUF_1_P2
+    wires = tuple(wire for index, wire in enumerate(plan.wires) if index in kept)
+    with pytest.raises(ecrl.DrawError, match=f"net PC lies on {pieces} separate li1 pieces"):
+        ecrl.render(VARIANTS["buf_pull"][0], dataclasses.replace(plan, wires=wires))
+
+
+def test_a_pull_up_finger_left_without_its_strap_is_refused():
+    kept = ecrl.BUF_1_P2.poly[2:]
+    plan = dataclasses.replace(ecrl.BUF_1_P2, poly=kept)
+    with pytest.raises(ecrl.DrawError, match="gate net Y reaches contacts on no net"):
+        ecrl.render(VARIANTS["buf_pull"][0], plan)
+
+
+def test_swapped_pull_up_fingers_are_refused():
+    row = tuple(dataclasses.replace(item, device="MP1") if isinstance(item, ecrl.Gate) and item.device == "MP2"
+                else item for item in ecrl.FOLDED)
+    plan = dataclasses.replace(ecrl.BUF_1_P2, pfets=row)
+    with pytest.raises(ecrl.DrawError, match="MP1 sits between"):
+        ecrl.check_plan(VARIANTS["buf_pull"][0], plan)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for two-finger pull-ups "
+                                       "with a two-finger evaluation tree on el_ecrl_nand2_1")
+def test_wide_nand2_pull_ups_and_tree_are_drawn():
+    nand2 = cells.cell("el_ecrl_nand2_1")
+    wide = cells.resized(nand2, {device.name: 0.84 for device in nand2.devices})
+    ecrl.render(wide, ecrl.plan_of(wide))
+
+
+# ----------------------------------------------------------------------
+# PC bus in the finishing step
+# ----------------------------------------------------------------------
+
+BUS_Y = (2.14, 2.28)
+
+
+def raw_pulled_up(folder, edit=None):
+    """Raw layout of the pulled-up buffer, edited in klayout.db before finishing."""
+    cell = VARIANTS["buf_pull"][0]
+    raw = folder / "raw.gds"
+    ecrl.draw(cell, raw)
+    if edit:
+        layout = db.Layout()
+        layout.read(str(raw))
+        edit(layout, layout.top_cell())
+        layout.write(str(raw))
+    return cell, raw
+
+
+def finished(folder, edit=None):
+    cell, raw = raw_pulled_up(folder, edit)
+    out = folder / "finished.gds"
+    finish.finish(cell, raw, out, build.TEMPLATE)
+    layout = db.Layout()
+    layout.read(str(out))
+    return layout, layout.top_cell()
+
+
+def shapes(layout, top, pair):
+    return db.Region(top.shapes(layout.layer(*pair)))
+
+
+def add(pair, left, bottom, right, top_edge):
+    def edit(layout, top):
+        top.shapes(layout.layer(*pair)).insert(db.Box(ecrl.um(left), ecrl.um(bottom), ecrl.um(right),
+                                                      ecrl.um(top_edge)))
+    return edit
+
+
+def test_the_drawn_bus_becomes_the_pc_pin(tmp_path):
+    layout, top = finished(tmp_path)
+    raw = db.Layout()
+    raw.read(str(tmp_path / "raw.gds"))
+    drawn = db.Region(raw.top_cell().shapes(raw.layer(*finish.MET1)))
+    bus = on_bus(drawn)
+    pin = shapes(layout, top, finish.MET1_PIN).interacting(bus).merged()
+    assert (bus ^ pin).is_empty()
+
+    # No mcon of the finishing step's own besides two rail contacts a site
+    drawn_cuts = db.Region(raw.top_cell().shapes(raw.layer(*finish.MCON))).count()
+    assert shapes(layout, top, finish.MCON).count() == drawn_cuts + 2 * 6
+
+    texts = [shape.text.string for shape in top.shapes(layout.layer(*finish.MET1_LABEL)).each()
+             if shape.is_text()]
+    assert sorted(texts) == ["PC", "VGND", "VPWR"]
+
+
+@pytest.mark.parametrize("left, right, refused", [
+    (0.165, 0.30, True), (0.17, 0.30, False),
+    (2.10, 2.595, True), (2.10, 2.59, False),
+])
+def test_a_bus_past_the_pin_margin_is_refused(left, right, refused, tmp_path):
+    edit = add(finish.MET1, left, BUS_Y[0], right, BUS_Y[1])
+    if refused:
+        with pytest.raises(finish.FinishError, match="nearer than 0.17 um to a side"):
+            finished(tmp_path, edit)
+    else:
+        finished(tmp_path, edit)
+
+
+@pytest.mark.parametrize("shift, refused", [(0.005, True), (0.0, False)])
+def test_a_bus_off_its_track_is_refused(shift, refused, tmp_path):
+    def edit(layout, top):
+        met1 = layout.layer(*finish.MET1)
+        region = db.Region(top.shapes(met1))
+        bus = on_bus(region)
+        top.shapes(met1).clear()
+        top.shapes(met1).insert(region - bus)
+        top.shapes(met1).insert(bus.moved(0, ecrl.um(shift)))
+    if refused:
+        with pytest.raises(finish.FinishError, match="along no met1 track"):
+            finished(tmp_path, edit)
+    else:
+        finished(tmp_path, edit)
+
+
+def test_a_second_wire_on_pc_is_refused(tmp_path):
+    def edit(layout, top):
+        add(finish.MCON, 0.23, 2.355, 0.40, 2.44)(layout, top)
+        add(finish.MET1, 0.20, 2.35, 0.43, 2.445)(layout, top)
+    with pytest.raises(finish.FinishError, match="meets 2 separate met1 wires"):
+        finished(tmp_path, edit)
+
+
+def test_a_pc_label_off_the_bus_is_refused(tmp_path):
+    def edit(layout, top):
+        labels = top.shapes(layout.layer(*finish.LI1_LABEL))
+        for shape in list(labels.each()):
+            if shape.is_text() and shape.text.string == "PC":
+                labels.erase(shape)
+        labels.insert(db.Text("PC", db.Trans(ecrl.um(0.315), ecrl.um(2.40))))
+    with pytest.raises(finish.FinishError, match="PC label is off the PC bus"):
+        finished(tmp_path, edit)
 
 
 # ----------------------------------------------------------------------
@@ -169,52 +361,61 @@ def test_resizing_an_unknown_device_is_refused():
 
 
 # ----------------------------------------------------------------------
-# Build, match and route of the wide tree
+# Build, match and route of each variant
 # ----------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wide_tree")
-    schematic = folder / "wide_tree.cdl"
-    schematic.write_text(netlist.cdl(WIDE_TREE))
-    status = cli.main(["build", BUFFER.name, "--schematic", str(schematic), "--build", str(folder / "build")])
+@pytest.fixture(scope="module", params=sorted(VARIANTS))
+def built(request, tmp_path_factory):
+    cell, _, sites = VARIANTS[request.param]
+    folder = tmp_path_factory.mktemp(request.param)
+    schematic = folder / f"{request.param}.cdl"
+    schematic.write_text(netlist.cdl(cell))
+    status = cli.main(["build", cell.name, "--schematic", str(schematic), "--build", str(folder / "build")])
     assert status == 0, f"see {folder / 'build' / 'logs'}"
-    return folder / "build"
+    return cell, sites, folder / "build"
 
 
-def test_wide_tree_matches_its_schematic(built):
+def test_variant_matches_its_schematic(built):
     # signoff extract inside the build stops on any mismatch, and the
     # netlist it writes lists each finger as a device of its own
-    text = (built / "extracted" / f"{BUFFER.name}.spice").read_text()
+    cell, _, folder = built
+    text = (folder / "extracted" / f"{cell.name}.spice").read_text()
     widths = sorted(re.findall(r"sky130_fd_pr__(\w+) .*\bw=([\d.]+)", text))
-    assert widths == [("nfet_01v8", "0.42")] * 4 + [("pfet_01v8_hvt", "0.42")] * 2
+    wanted = sorted((device.model, "0.42")
+                    for device in cell.devices for _ in range(ecrl.fingers(device)))
+    assert widths == wanted
 
 
-def test_wide_tree_lef_is_six_sites(built):
-    lef = (built / "views" / f"{BUFFER.name}.lef").read_text()
-    assert re.search(r"^\s*SIZE 2\.760 BY 2\.720 ;", lef, re.M)
+def test_variant_lef_has_its_sites(built):
+    cell, sites, folder = built
+    lef = (folder / "views" / f"{cell.name}.lef").read_text()
+    size = re.search(r"^\s*SIZE ([\d.]+) BY 2\.720 ;", lef, re.M)
+    assert size and float(size[1]) == pytest.approx(sites * ecrl.SITE)
 
 
-def test_wide_tree_pins_reach_two_tracks(built):
-    pins, obstruction = read_lef((built / "views" / f"{BUFFER.name}.lef").read_text(), BUFFER.name)
-    for pin in BUFFER.ports:
+def test_variant_pins_reach_two_tracks(built):
+    cell, _, folder = built
+    pins, obstruction = read_lef((folder / "views" / f"{cell.name}.lef").read_text(), cell.name)
+    for pin in cell.ports:
         if pin == "PC":
             assert "met1" in pins[pin]
             continue
         assert len(pin_tracks(pins, obstruction, pin)) >= 2, pin
 
 
-def test_wide_tree_routes_beside_hd_cells(built, tmp_path):
-    returncode, log, _ = route(BUFFER, tmp_path / "route", built / "views" / f"{BUFFER.name}.lef")
+def test_variant_routes_beside_hd_cells(built, tmp_path):
+    cell, _, folder = built
+    returncode, log, _ = route(cell, tmp_path / "route", folder / "views" / f"{cell.name}.lef")
     assert verdict(returncode, log) == [], f"see {tmp_path / 'route' / 'route.log'}"
 
 
 def test_extraction_of_a_variant_without_its_layout_fails(built, tmp_path):
+    cell, _, source = built
     folder = tmp_path / "build"
     (folder / "views").mkdir(parents=True)
     for suffix in (".cdl", ".lef"):
-        name = f"{BUFFER.name}{suffix}"
-        (folder / "views" / name).write_bytes((built / "views" / name).read_bytes())
+        name = f"{cell.name}{suffix}"
+        (folder / "views" / name).write_bytes((source / "views" / name).read_bytes())
     with pytest.raises(build.BuildError, match="signoff failed"):
-        build.extract([BUFFER.name], build=folder)
+        build.extract([cell.name], build=folder)
     assert not (folder / "extracted").exists()

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from ..cells import NFET, PFET
 from ..kit import BOUNDARY, DIFF, LI1, LI1_LABEL, LICON1, MCON, MET1, POLY
+from .finish import PIN_TRACK_MARGIN
 
 DBU = 0.001
 
@@ -27,6 +28,7 @@ POLY_END       = 0.08     # licon.8a
 LI1_END        = 0.08     # li.5
 MET1_SIDE      = 0.03     # met1.4
 MET1_END       = 0.06     # met1.5
+MET1_SPACE     = 0.14     # met1.2
 GATE_LENGTH    = 0.15
 GATE_EXTENSION = 0.13     # poly.8
 POLY_SPACE     = 0.21     # poly.2
@@ -399,8 +401,149 @@ BUF_1_N2 = Plan(
             ("Y_N", 1.765, 1.00), ("PC", 0.965, 2.21)),
 )
 
+# Figures of the folded pull-ups
+PITCH   = CONTACT + 2 * CONTACT_GATE + GATE_LENGTH             # contact to contact across a gate
+LANDING = CONTACT / 2 + MET1_END                                # half a landing pad along its wire
+PC_EDGE = PIN_TRACK_MARGIN                                      # PC met1 kept this far from a side
+DROP    = TRACKS[3] + 2 * (CONTACT / 2 + MET1_SIDE) + MET1_SPACE  # mcon clear of a pad on 1.19 um
+
+
+def folded_pair(left):
+    """Pull-ups of two fingers each, folded round their outputs.
+
+    The row runs PC, MP2, Y_N, MP2, PC, MP1, Y, MP1, PC at the least pitch,
+    so PC lands on three contacts and each output on one.
+    """
+    row = []
+    for step, net in enumerate(("PC", "Y_N", "PC", "Y", "PC")):
+        x = left + step * PITCH
+        if step:
+            row.append(Gate("MP2" if step < 3 else "MP1", round(x - PITCH / 2, 3)))
+        row.append(Contact(net, round(x, 3)))
+    return tuple(row)
+
+
+def hung(net, x, pad):
+    """A p gate at x carried down and across into the upper contact at pad."""
+    half = GATE_LENGTH / 2
+    return ((net, x - half, UPPER, x + half, P_FOOT),
+            (net, min(x, pad) - half, UPPER - POLY_ENCLOSURE, max(x, pad) + half,
+             UPPER + CONTACT + POLY_ENCLOSURE))
+
+
+def contact_of(row, net):
+    return next(item.x for item in row if isinstance(item, Contact) and item.net == net)
+
+
+def pc_bus(row):
+    """PC's contacts joined along the 2.21 um met1 track, one mcon on each."""
+    xs = [item.x for item in row if isinstance(item, Contact) and item.net == "PC"]
+    return tuple(("PC", ((first, TRACKS[6]), (second, TRACKS[6]))) for first, second in zip(xs, xs[1:]))
+
+
+def folded_li1(row):
+    """Y from the left edge along the 1.53 um lane up to its contact, and
+    Y_N down from its contact to an mcon on the 1.87 um track."""
+    y_n, y = contact_of(row, "Y_N"), contact_of(row, "Y")
+    half = CONTACT / 2
+    return (("Y",   0.085,      FOOT,                 0.255,      MID_LANE + CONTACT),
+            ("Y",   0.085,      MID_LANE,             y + half,   MID_LANE + CONTACT),
+            ("Y",   y - half,   MID_LANE,             y + half,   HEAD),
+            ("Y_N", y_n - half, TRACKS[5] - half,     y_n + half, SHELF))
+
+
+# Two-finger pull-ups put PC on three p contacts, which li1 cannot join
+# under the VPWR strip, so a met1 bus on the PC track joins them. Each
+# output lands on one contact between the fingers of the pull-up it
+# drives. Y runs along the 1.53 um lane under the Y_N contact, and Y_N
+# leaves its contact downward to the crossing along the 1.87 um track.
+# The PC landing pads stand only 0.11 um above the crossing's, so each
+# landing pad of the crossing stands a full met1 space to the side of
+# them, at the Y_N contact and one pitch past the last PC contact.
+FOLDED = folded_pair(PC_EDGE + LANDING)
+Y_N_P  = contact_of(FOLDED, "Y_N")
+BEYOND = round(FOLDED[-1].x + PITCH, 3)
+
+BUF_1_P2 = Plan(
+    sites=6,
+    nfets=BUF_1.nfets,
+    pfets=FOLDED,
+    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW),
+          Pad("MP2", 0.51, UPPER), Pad("MP1", BEYOND, UPPER, finger=1)),
+    poly=hung("Y", FOLDED[3].x, 0.51) + hung("Y_N", FOLDED[5].x, BEYOND),
+    li1=folded_li1(FOLDED) + bent("A_N", 0.51, 0.85) + (
+        column("A", 1.19),
+        ("Y_N", 1.12, FOOT, BEYOND + CONTACT / 2, KNEE),
+        column("Y_N", BEYOND, FOOT, CLIMB)),
+    crossing=("Y_N", ((BEYOND, TRACKS[5]), (Y_N_P, TRACKS[5]))),
+    wires=pc_bus(FOLDED),
+    labels=(("A_N", 0.51, 0.93), ("A", 1.19, 0.93), ("Y", 0.17, 1.00),
+            ("Y_N", BEYOND, 1.00), ("PC", FOLDED[0].x, TRACKS[6])),
+)
+
+# The NAND keeps its n row, so Y_N climbs at 2.07 um under the last PC
+# contact. Its crossing lands lower on that climb, a met1 space over a
+# landing pad on the 1.19 um track, and rises to the 1.87 um track flush
+# with the left edge of its landing pad. A rise from the pad's centre
+# would leave a notch of met1 under the crossing narrower than met1.2.
+RISE     = 2.07 - LANDING + METAL / 2
+DROPPED  = ("Y_N", ((2.07, DROP), (RISE, DROP), (RISE, TRACKS[5]), (Y_N_P, TRACKS[5])))
+
+NAND2_1_P2 = Plan(
+    sites=6,
+    nfets=NAND2_1.nfets,
+    pfets=FOLDED,
+    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW), Pad("MN3", 1.73, LOW),
+          Pad("MN4", 2.41, LOW), Pad("MP2", 0.51, UPPER), Pad("MP1", 2.07, UPPER, finger=1)),
+    poly=hung("Y", FOLDED[3].x, 0.51) + hung("Y_N", FOLDED[5].x, 2.07),
+    li1=folded_li1(FOLDED) + bent("A", 0.51, 0.85) + (
+        column("B", 1.19),
+        column("A_N", 1.73),
+        column("B_N", 2.41),
+        column("Y_N", 2.07, FOOT, DROP + CONTACT / 2)),
+    crossing=DROPPED,
+    wires=pc_bus(FOLDED),
+    labels=(("A", 0.51, 0.93), ("B", 1.19, 0.93), ("A_N", 1.73, 0.93), ("B_N", 2.41, 0.93),
+            ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00), ("PC", FOLDED[0].x, TRACKS[6])),
+)
+
+# The interface cell takes the NAND's Y_N climb and crossing beside the
+# folded pair, and its inverter stands a diffusion space past the pair.
+# A keeps its poly run under Y_N to the inverter's gate column, and the
+# A_N wire along the 1.19 um track passes under the crossing's landing
+# pad.
+INVERTER = round(FOLDED[-1].x + 2 * (CONTACT / 2 + DIFF_ENCLOSURE) + DIFF_SPACE, 3)
+INVERTER_GATE = round(INVERTER + PITCH / 2, 3)
+
+CMOS2AD_1_P2 = Plan(
+    sites=8,
+    nfets=CMOS2AD_1.nfets[:5] + (Contact("A_N", INVERTER), Gate("MNI", INVERTER_GATE),
+                                 Contact("VGND", INVERTER + PITCH)),
+    pfets=FOLDED + (Contact("A_N", INVERTER), Gate("MPI", INVERTER_GATE),
+                    Contact("VPWR", INVERTER + PITCH)),
+    pads=(Pad("MN1", 0.51, LOW), Pad("MNI", INVERTER + 0.34, LOW, joins=("MPI", "MN2")),
+          Pad("MP2", 0.51, UPPER), Pad("MP1", 2.07, UPPER, finger=1)),
+    poly=(hung("Y", FOLDED[3].x, 0.51) + hung("Y_N", FOLDED[5].x, 2.07)
+          + through(("A", INVERTER_GATE))
+          + run("A", (0.99, N_TOP), (0.99, UNDER), (INVERTER_GATE, UNDER))),
+    li1=folded_li1(FOLDED) + bent("A_N", 0.51, 0.85) + (
+        ("Y_N", 1.12, FOOT, 2.155, KNEE),
+        column("Y_N", 2.07, FOOT, DROP + CONTACT / 2),
+        column("A_N", INVERTER, FOOT, HEAD),
+        ("A", INVERTER + 0.255, N_PAD[0], INVERTER + 0.595, P_PAD[1])),
+    crossing=DROPPED,
+    wires=pc_bus(FOLDED) + (("A_N", ((0.85, TRACKS[3]), (INVERTER, TRACKS[3]))),),
+    labels=(("A", INVERTER + 0.34, 1.00), ("Y", 0.17, 1.00), ("Y_N", 2.07, 1.00),
+            ("PC", FOLDED[0].x, TRACKS[6])),
+)
+
 FINGERED = {
-    ("el_ecrl_buf_1", (("MP1", 1), ("MP2", 1), ("MN1", 2), ("MN2", 2))): BUF_1_N2,
+    ("el_ecrl_buf_1",   (("MP1", 1), ("MP2", 1), ("MN1", 2), ("MN2", 2))): BUF_1_N2,
+    ("el_ecrl_buf_1",   (("MP1", 2), ("MP2", 2), ("MN1", 1), ("MN2", 1))): BUF_1_P2,
+    ("el_ecrl_nand2_1", (("MP1", 2), ("MP2", 2), ("MN1", 1), ("MN2", 1),
+                         ("MN3", 1), ("MN4", 1))): NAND2_1_P2,
+    ("el_cmos2ad_1",    (("MP1", 2), ("MP2", 2), ("MPI", 1), ("MNI", 1), ("MN1", 1),
+                         ("MN2", 1))): CMOS2AD_1_P2,
 }
 
 

@@ -257,6 +257,10 @@ class Finisher:
         """PC on a met1 track inside the cell, joined to its li1 by one mcon."""
         met1 = self.region(MET1)
         mcon = self.region(MCON)
+        bus = met1.interacting(mcon.interacting(net))
+        if not bus.is_empty():
+            self.pc_bus(width, bus, at)
+            return
         rails = self.template["rails"]["met1"]
         columns = [at.x * DBU] + [(column + 0.5) * self.site
                                   for column in range(int(round(width / self.site)))]
@@ -284,6 +288,36 @@ class Finisher:
                 self.insert(MET1_LABEL, db.Text("PC", db.Trans(um(x), um(y))))
                 return
         raise FinishError(f"{self.cell.name}: no inner met1 track reaches PC's li1 with an mcon")
+
+    def pc_bus(self, width, bus, at):
+        """A PC bus that the raw layout draws becomes the pin as it stands.
+
+        PC on several li1 pieces is joined by that bus, so a wire of the
+        finishing step's own would be a second PC track beside it.
+        """
+        if bus.count() != 1:
+            raise FinishError(f"{self.cell.name}: PC's li1 meets {bus.count()} separate met1 wires")
+        extent = bus.bbox()
+        low, high = um(PIN_TRACK_MARGIN), um(width - PIN_TRACK_MARGIN)
+        if extent.left < low or extent.right > high:
+            raise FinishError(f"{self.cell.name}: the PC bus spans {extent.left * DBU:.3f} to "
+                              f"{extent.right * DBU:.3f} um, nearer than {PIN_TRACK_MARGIN} um "
+                              f"to a side of the {width:.2f} um cell")
+
+        def along(y):
+            wire = box(extent.left * DBU, y - MET1_WIDTH / 2, extent.right * DBU, y + MET1_WIDTH / 2)
+            return (db.Region(wire) - bus).is_empty()
+
+        if not any(along(MET1_OFFSET + track * MET1_PITCH) for track in range(7)):
+            raise FinishError(f"{self.cell.name}: the PC bus runs along no met1 track")
+        if not bus.interacting(db.Region(db.Box(at, at).enlarged(1))).count():
+            raise FinishError(f"{self.cell.name}: the PC label is off the PC bus")
+
+        # Magic makes a port of a label only on a pin rectangle
+        for polygon in bus.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                self.insert(MET1_PIN, piece.bbox())
+        self.insert(MET1_LABEL, db.Text("PC", db.Trans(at.x, at.y)))
 
     @staticmethod
     def track_span(met1, width, y, pad):
