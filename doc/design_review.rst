@@ -69,8 +69,8 @@ The twelve findings of the plan's review are listed below.
    * - R10
      - eladia mc drew another mismatch population than signoff.
      - medium
-     - eladia mc uses tt_mm and ss_mm with the seed set in eladia's header.
-     - Not built yet. The per-seed comparison with signoff is step 4.
+     - eladia mc draws from tt_mm and ss_mm, sets each sample's seed with setseed in its own control lines and never in a bench deck, and keeps the cells ahead of the chosen one in the deck, since ngspice draws in the order of the deck (eladia sizing, section 1).
+     - tests/test_mc.py compares the swing and margin of el_ecrl_buf_1 at seeds 1 and 2, run in one session, and of el_ecrl_nand2_1 at seed 2 with ``signoff sim`` at tt_025C_1v80 and 2 samples, within 1e-4. It fails with the plain tt section, without setseed, and with the nand2 bench alone in the deck. The 200-sample runs at ss_100C_1v60 fail at every seed that signoff's 30 samples list for both cells. The comparison over 30 samples that the review names is not run in the tests.
    * - R11
      - The PC-open fault could pass the swing row when the driver was built from the faulty cell.
      - medium

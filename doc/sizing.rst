@@ -1,0 +1,247 @@
+=============
+eladia sizing
+=============
+
+1. eladia mc
+============
+
+``eladia mc CELL --runs N --corner C [--first-seed S]`` runs the eval bench of one laid-out cell over N mismatch samples and reports how many of them evaluate correctly and how far the swing and the margin spread. eladia/mc.py holds it. The bench, its stimulus and its figures are those of the eval bench (eladia eval bench, sections 1 and 2).
+
+1.1 Population
+--------------
+
+Each sample is drawn from the mismatch section of the corner's process in the kit's combined library, tt_mm for tt_025C_1v80 and ss_mm for ss_100C_1v60. These sections load the continuous models with MC_MM_SWITCH=1 and MC_PR_SWITCH=0, so every device gets its own mismatch on top of the corner's process, and they are the sections that signoff draws its 30 samples from. The temperature and supply are those of the corner. Global process spread is left to the corners.
+
+``--global`` draws from the kit's mc section in place of the mismatch section. That section varies the global process parameters around tt with MC_PR_SWITCH=1 and no mismatch, so the option takes a tt corner only. Its samples are not signoff's, the deck holds the same cells, and the run writes build/mc/CELL_CORNER_mc.json.
+
+ngspice draws the mismatch of the devices in the order in which the deck lists them. signoff's eval deck lists the laid-out cells in the order of cells.LAID_OUT, so the deck of a sample holds the benches of every cell ahead of the chosen one as well, unmeasured. The devices of the chosen cell then take the same draws for a seed as in signoff. A deck of the el_ecrl_nand2_1 bench alone gave seed 10 at ss_100C_1v60 a swing of 0.9140, where signoff reads 0.8989.
+
+1.2 Seeds and sessions
+----------------------
+
+The samples take the seeds S to S+N-1, S being 1 unless ``--first-seed`` names another. The sample of seed K is the one that signoff runs with ``.option seed=K``. The seeds are split into runs of consecutive seeds, one for each core the process may run on, and each run is one ngspice session with one thread in a folder of its own, build/mc/CELL/CORNER/worker_K.
+
+A session loads the models once. Its first sample is read with ``setseed`` followed by ``source``, and each later one with ``setseed`` followed by ``mc_source``, which parses the stored deck again and draws every mismatch parameter anew from the seed without reading the model files. Four samples of el_ecrl_buf_1 at tt_025C_1v80 took 166 s in a session that read the deck again with ``source`` for each, and 11 s with ``mc_source``, the model load included. Seed 3 of el_ecrl_buf_1 at tt_025C_1v80, drawn by ``mc_source`` after seeds 1 and 2, gave a swing of 0.960642 and a margin of 0.998114, the figures of seed 3 alone in a session of its own.
+
+The checks of the population are listed below. tests/test_mc.py holds the first two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - el_ecrl_buf_1 at tt_025C_1v80, seeds 1 and 2 in one session, against ``signoff sim signoff/eladia.toml eval --corner tt_025C_1v80 --samples 2``
+     - swing and margin within 1e-4, where the two seeds differ by 0.004 in swing
+   * - el_ecrl_nand2_1 at tt_025C_1v80, seed 2, against the same run
+     - swing and margin within 1e-4
+   * - el_ecrl_buf_1 at ss_100C_1v60, seeds 1 to 30 of the run of section 2
+     - fail at seeds 7, 14, 15, 22, 24 and 28 with swings 0.8991, 0.8989, 0.8996, 0.8978, 0.8996 and 0.8995, the samples and swings that ``signoff run`` lists in eladia eval bench, section 3
+   * - el_ecrl_nand2_1 at ss_100C_1v60, seed 10
+     - swing 0.8989 and correct 0, as signoff lists it
+
+1.3 Statistics
+--------------
+
+The figures of a run are listed below. el_ad2cmos_1 has a correct figure only, so it gets the rate alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - correct
+     - the number of samples whose CELL_correct is 1
+   * - rate
+     - correct over N, met when at least 0.995
+   * - mean
+     - the mean of the swing, and of the margin, over the samples that printed them
+   * - sigma
+     - the sample standard deviation, over n - 1, of the same values
+   * - mean-4sigma
+     - the mean minus 4 sigma, the figure on which the cells are sized
+   * - least
+     - the lowest value and its seed, the lower seed on a tie
+
+1.4 Failing samples
+-------------------
+
+A sample fails when its CELL_correct is 0, and also when its run gives no figures. A run gives none when ngspice reports an error in the sample's part of the log, when a figure is missing, printed twice or not a number, when correct is neither 0 nor 1, or when the session ends before the sample, by an exit, a crash or the time-out. Such a sample counts against the rate and is listed with its seed and the reason. It is left out of the mean and sigma, which it has no values for. No sample is dropped.
+
+1.5 Output
+----------
+
+The command prints the rate, a table of the statistics of the swing and the margin, and a table of every failing sample with its seed, figures and reason. It writes the same into build/mc/CELL_CORNER.json, whose keys are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - cell, corner, section
+     - the cell, the full corner name and the kit section drawn from
+   * - seeds
+     - the first and last seed
+   * - samples, correct, rate, rate_limit, meets_rate
+     - the count of samples, of correct ones, their share, 0.995 and whether the share meets it
+   * - figures
+     - for swing and margin, count, mean, sigma, floor (mean minus 4 sigma), least and least_seed
+   * - failing
+     - seed, figures and reason of each failing sample
+   * - every
+     - seed, figures and reason of every sample
+
+Bad input stops the command with a line starting ``eladia:`` and exit 2. It is an unknown cell, a cell with no layout, an unknown corner or more than one, N below 1, a first seed below 1, or a missing extracted netlist.
+
+2. Rates over 200 samples
+=========================
+
+Each laid-out cell was run over 200 samples at both CI corners, seeds 1 to 200, with ``taskset -c 0-2 eladia mc CELL --runs 200 --corner C`` for C of tt and ss, on branch mc. Each run had three workers. The rates and the spread of the swing and the margin are listed below, the swing and margin as shares of vdd and the time as the wall time of the command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Correct
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+     - Time (s)
+   * - el_ecrl_buf_1
+     - tt_025C_1v80
+     - 199 of 200
+     - 0.995
+     - 0.9437
+     - 0.0190
+     - 0.8678
+     - 0.9982
+     - 0.0001
+     - 0.9978
+     - 24
+   * - el_ecrl_buf_1
+     - ss_100C_1v60
+     - 139 of 200
+     - 0.695
+     - 0.9043
+     - 0.0063
+     - 0.8789
+     - 0.9973
+     - 0.0003
+     - 0.9962
+     - 22
+   * - el_ecrl_nand2_1
+     - tt_025C_1v80
+     - 200 of 200
+     - 1.000
+     - 0.9359
+     - 0.0135
+     - 0.8820
+     - 0.9980
+     - 0.0001
+     - 0.9975
+     - 79
+   * - el_ecrl_nand2_1
+     - ss_100C_1v60
+     - 192 of 200
+     - 0.960
+     - 0.9105
+     - 0.0066
+     - 0.8842
+     - 0.9969
+     - 0.0003
+     - 0.9957
+     - 119
+   * - el_ecrl_xor2_1
+     - tt_025C_1v80
+     - 200 of 200
+     - 1.000
+     - 0.9557
+     - 0.0080
+     - 0.9237
+     - 0.9974
+     - 0.0002
+     - 0.9968
+     - 112
+   * - el_ecrl_xor2_1
+     - ss_100C_1v60
+     - 200 of 200
+     - 1.000
+     - 0.9414
+     - 0.0041
+     - 0.9251
+     - 0.9961
+     - 0.0004
+     - 0.9946
+     - 98
+   * - el_cmos2ad_1
+     - tt_025C_1v80
+     - 200 of 200
+     - 1.000
+     - 0.9982
+     - 0.0001
+     - 0.9977
+     - 0.9982
+     - 0.0001
+     - 0.9977
+     - 39
+   * - el_cmos2ad_1
+     - ss_100C_1v60
+     - 200 of 200
+     - 1.000
+     - 0.9973
+     - 0.0002
+     - 0.9965
+     - 0.9973
+     - 0.0002
+     - 0.9965
+     - 57
+   * - el_ad2cmos_1
+     - tt_025C_1v80
+     - 200 of 200
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 50
+   * - el_ad2cmos_1
+     - ss_100C_1v60
+     - 200 of 200
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 49
+
+el_ecrl_buf_1 at ss_100C_1v60 and el_ecrl_nand2_1 at ss_100C_1v60 fall below the rate of 0.995. el_ecrl_buf_1 at tt_025C_1v80 meets it with one failing sample in 200. The mean minus 4 sigma of the swing is below 0.90 for el_ecrl_buf_1 and el_ecrl_nand2_1 at both corners, so these two cells do not meet the margin spread of the specification, which is taken at ss_100C_1v60. el_ecrl_xor2_1 and el_cmos2ad_1 meet it at both corners. The least margin of any sample is 0.9954. signoff/pending lists both rates under plan:rate.
+
+The failing samples are listed below with their swing. Every one of them swings below 0.90 with a margin above 0.996, and no sample failed to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Seeds
+     - Swing
+   * - el_ecrl_buf_1
+     - tt_025C_1v80
+     - 122
+     - 0.8949
+   * - el_ecrl_buf_1
+     - ss_100C_1v60
+     - 7, 14, 15, 22, 24, 28, 31, 34, 40, 41, 46, 47, 51, 53, 54, 57, 62, 68, 69, 72, 73, 75, 80, 81, 88, 89, 94, 95, 97, 100, 102, 105, 106, 108, 114, 116, 118, 122, 123, 124, 125, 126, 127, 128, 131, 132, 138, 145, 153, 154, 163, 168, 172, 173, 177, 184, 189, 191, 193, 194, 200
+     - 0.8957 to 0.8999
+   * - el_ecrl_nand2_1
+     - ss_100C_1v60
+     - 10, 35, 36, 56, 126, 186, 187, 195
+     - 0.8989, 0.8995, 0.8995, 0.8991, 0.8996, 0.8944, 0.8999, 0.8999

@@ -27,7 +27,8 @@ The package installs one command, `eladia`.
 | `eladia char --corner C[,C]` | characterises the laid-out cells into build/lib/eladia__C.lib, the PC-clocked cells by eladia.char and el_ad2cmos_1 by eladia.sense |
 | `eladia sim CELL --corner C[,C]` | runs the eval bench of one laid-out cell at each named corner in one ngspice session and prints its swing, margin, correct and energy per PC cycle with toggling and constant data (eladia eval bench, section 5) |
 | `eladia sim CELL --chain --corner C` | measures the energy per cycle of the cell as a stage in a chain beside its nearest hd cell in the same ngspice run, at 1, 10 and 50 MHz (eladia energy per cycle beside the kit) |
-| `eladia mc`, `block` | not built yet, listed in signoff/pending |
+| `eladia mc CELL --runs N --corner C [--first-seed S] [--global]` | runs the eval bench of one laid-out cell over N mismatch samples, seeds S to S+N-1 in the corner's tt_mm or ss_mm section as signoff draws them, prints the correct-evaluation rate, the mean, sigma and mean minus 4 sigma of the swing and the margin and every failing sample, and writes them to build/mc/CELL_CORNER.json. `--global` draws the kit's global process spread around tt instead (eladia sizing, section 1) |
+| `eladia block` | not built yet, listed in signoff/pending |
 
 ## 4. Packages
 
@@ -41,6 +42,7 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 | doc/models.rst | behaviour, Liberty and Verilog models, characterisation |
 | doc/eval.rst | eval bench, swing, margin and correct figures of the specification |
 | doc/energy.rst | energy per cycle in a chain beside the nearest hd cells, and the split of the ECRL loss |
+| doc/sizing.rst | eladia mc, its population and statistics, and the correct-evaluation rates over 200 samples |
 | doc/design_review.rst | the project's design review table |
 
 ## 6. CI time
