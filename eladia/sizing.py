@@ -44,7 +44,11 @@ def devices(text, name):
 
 
 def roles(text, cell):
-    """Role of each extracted transistor: a PC pull-up, an evaluation nfet, or another."""
+    """Role of each extracted transistor: a PC pull-up, an evaluation nfet, or another.
+
+    In a cell without PC the pfets and nfets whose gates are inputs take the
+    two roles.
+    """
     found = devices(text, cell.name)
     nfets = [words for _, words in found if "nfet" in words[5]]
 
@@ -57,6 +61,15 @@ def roles(text, cell):
             if ends & reached and not ends <= reached:
                 reached |= ends
                 grown = True
+
+    # A cell without PC is sized by the devices its inputs drive
+    if "PC" not in cell.ports:
+        assigned = {}
+        for _, words in found:
+            driven = words[2] in cell.inputs
+            kind = "pullup" if "pfet" in words[5] else "evaluation"
+            assigned[words[0]] = kind if driven else "other"
+        return assigned
 
     assigned = {}
     for _, words in found:
@@ -136,7 +149,12 @@ def label(widths):
 # ----------------------------------------------------------------------
 
 def passes(row, swing_min, margin_min):
-    """Mean minus 4 sigma of swing and of margin at or above the limits; a point with no spread fails."""
+    """Mean minus 4 sigma of swing and of margin at or above the limits; a point with no spread fails.
+
+    A cell with a correct row alone, the sense latch, passes on its rate.
+    """
+    if not row.get("spread", True):
+        return row["rate"] is not None and row["rate"] >= RATE
     floors = (row["swing_floor"], row["margin_floor"])
     return None not in floors and floors[0] >= swing_min and floors[1] >= margin_min
 
@@ -161,6 +179,7 @@ def choose(rows, swing_min, margin_min):
 # ----------------------------------------------------------------------
 
 RUNS      = 200
+RATE      = 0.995          # least correct share of a cell without a swing row
 CORNER    = "ss"
 FREQUENCY = 10e6           # Hz, of the energy at tt
 
@@ -176,10 +195,11 @@ def point(name, widths, runs, corner, build, folder):
     energy = chain.measure(cell, sim.corner("tt"), FREQUENCY, folder, folder / "chain")
     row = {"widths": widths, "corner": entry.name, "samples": spread["samples"], "rate": spread["rate"],
            "failing": [sample["seed"] for sample in spread["failing"]], "energy": energy["e_toggle"]}
+    row["spread"] = "PC" in cell.ports
     for figure in ("swing", "margin"):
-        values = spread["figures"][figure]
-        row |= {f"{figure}_mean": values["mean"], f"{figure}_sigma": values["sigma"],
-                f"{figure}_floor": values["floor"]}
+        values = spread["figures"].get(figure, {})
+        row |= {f"{figure}_{kind}": values.get(key) for kind, key in
+                (("mean", "mean"), ("sigma", "sigma"), ("floor", "floor"))}
     return row
 
 
@@ -188,7 +208,8 @@ def sweep(name, grid, runs=RUNS, corner=CORNER, build=ROOT / "build"):
     for widths in grid:
         folder = Path(build) / "sizing" / name / label(widths)
         rows.append(point(name, widths, runs, corner, build, folder))
-    chosen = choose(rows, bench.swing_limit(name), margin_limit(name))
+    limits = (bench.swing_limit(name), margin_limit(name)) if "PC" in cells.cell(name).ports else (None, None)
+    chosen = choose(rows, *limits)
     result = {"cell": name, "runs": runs, "corner": corner, "rows": rows,
               "chosen": chosen["widths"] if chosen else None}
     path = Path(build) / "sizing" / f"{name}.json"
@@ -209,8 +230,8 @@ def table(result):
     for row in result["rows"]:
         rows.append([f"{row['widths'].get('pullup', 0):g}", f"{row['widths'].get('evaluation', 0):g}",
                      f"{row['rate']:.3f}",
-                     *(f"{row[f'{figure}_{kind}']:.4f}" for figure in ("swing", "margin")
-                       for kind in ("mean", "sigma", "floor")),
+                     *(f"{row[f'{figure}_{kind}']:.4f}" if row[f"{figure}_{kind}"] is not None else "-"
+                       for figure in ("swing", "margin") for kind in ("mean", "sigma", "floor")),
                      f"{row['energy'] * 1e15:.2f}"])
     widths = [max(len(line[column]) for line in rows) for column in range(len(rows[0]))]
     lines = ["  ".join(word.ljust(width) for word, width in zip(line, widths)).rstrip() for line in rows]
@@ -223,11 +244,18 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--pullup", default="0.42,0.84,1.26", help="pull-up widths in um")
     parser.add_argument("--evaluation", default="0.42,0.84,1.26", help="evaluation widths in um")
+    parser.add_argument("--cross", action="store_true",
+                        help="each list at the other's least width, in place of the whole grid")
     parser.add_argument("--runs", type=int, default=RUNS)
     parser.add_argument("--corner", default=CORNER)
     args = parser.parse_args(argv)
-    grid = [{"pullup": float(up), "evaluation": float(down)}
-            for up in args.pullup.split(",") for down in args.evaluation.split(",")]
+    ups = [float(width) for width in args.pullup.split(",")]
+    downs = [float(width) for width in args.evaluation.split(",")]
+    if args.cross:
+        grid = ([{"pullup": up, "evaluation": min(downs)} for up in ups]
+                + [{"pullup": min(ups), "evaluation": down} for down in downs if down != min(downs)])
+    else:
+        grid = [{"pullup": up, "evaluation": down} for up in ups for down in downs]
     result, path = sweep(args.cell, grid, args.runs, args.corner)
     print(table(result))
     print(path)

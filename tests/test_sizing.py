@@ -109,5 +109,20 @@ def test_a_point_without_a_spread_fails():
     assert not sizing.passes(row(0.42, 0.42, 0.95, None, 10), SWING, MARGIN)
 
 
+def test_a_cell_without_a_swing_row_passes_on_its_rate():
+    latch = {"widths": {"pullup": 0.42, "evaluation": 0.42}, "spread": False, "rate": 0.995,
+             "swing_floor": None, "margin_floor": None, "energy": 1}
+    assert sizing.passes(latch, None, None)
+    assert not sizing.passes(latch | {"rate": 0.99}, None, None)
+    assert not sizing.passes(latch | {"rate": None}, None, None)
+
+
+def test_the_sense_latch_is_sized_by_the_devices_its_inputs_drive():
+    text = (EXTRACTED / "el_ad2cmos_1.spice").read_text()
+    assigned = sizing.roles(text, cells.cell("el_ad2cmos_1"))
+    assert sorted(assigned.values()).count("pullup") == 2
+    assert sorted(assigned.values()).count("evaluation") == 2
+
+
 def test_no_passing_point_chooses_none():
     assert sizing.choose([row(0.42, 0.42, 0.89, 0.99, 10)], SWING, MARGIN) is None
