@@ -44,6 +44,7 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 | doc/eval.rst | eval bench, swing, margin and correct figures of the specification |
 | doc/energy.rst | energy per cycle in a chain beside the nearest hd cells, and the split of the ECRL loss |
 | doc/sizing.rst | eladia mc, its population and statistics, and the correct-evaluation rates over 200 samples |
+| doc/block.rst | the adder block's structure, the netlist checks and its function test |
 | doc/design_review.rst | the project's design review table |
 
 ## 6. CI time
