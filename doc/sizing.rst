@@ -92,10 +92,10 @@ The command prints the rate, a table of the statistics of the swing and the marg
 
 Bad input stops the command with a line starting ``eladia:`` and exit 2. It is an unknown cell, a cell with no layout, an unknown corner or more than one, N below 1, a first seed below 1, or a missing extracted netlist.
 
-2. Rates over 200 samples
-=========================
+2. Rates at the minimum sizes
+=============================
 
-Each laid-out cell was run over 200 samples at both CI corners, seeds 1 to 200, with ``taskset -c 0-2 eladia mc CELL --runs 200 --corner C`` for C of tt and ss, on branch mc. Each run had three workers. The rates and the spread of the swing and the margin are listed below, the swing and margin as shares of vdd and the time as the wall time of the command.
+Each laid-out cell was run at the widths of the cell table before the sizing study, every channel at 0.42 um, over 200 samples at both CI corners, seeds 1 to 200, with ``taskset -c 0-2 eladia mc CELL --runs 200 --corner C`` for C of tt and ss, on branch mc. Each run had three workers. The rates and the spread of the swing and the margin are listed below, the swing and margin as shares of vdd and the time as the wall time of the command.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +245,506 @@ The failing samples are listed below with their swing. Every one of them swings 
      - ss_100C_1v60
      - 10, 35, 36, 56, 126, 186, 187, 195
      - 0.8989, 0.8995, 0.8995, 0.8991, 0.8996, 0.8944, 0.8999, 0.8999
+
+
+3. Sizing study
+===============
+
+3.1 Method
+----------
+
+The study sweeps two widths of each cell at ss_100C_1v60. The pull-up width is that of the pfets between PC and an output, and the evaluation width that of the nfets joined to an output through nfet channels. el_cmos2ad_1 keeps its static inverter at 0.42 um. el_ad2cmos_1 has no PC, so its two widths are those of the pfets and of the nfets whose gates are its inputs. ``python -m eladia.sizing CELL`` runs the sweep, and eladia/sizing.py holds it.
+
+Each point is a copy of the cell's extracted netlist in which the transistors of each role take the point's width. Their diffusion areas scale with the width and their perimeters grow by twice the added width, and the extracted capacitors stay as drawn. The point is run by ``eladia mc CELL --runs 200 --corner ss`` on that copy and by the chain bench of ``eladia sim CELL --chain`` at tt_025C_1v80 and 10 MHz (eladia energy per cycle beside the kit, section 2). When the cell under test is el_ecrl_buf_1, its drivers and fan-out in both benches are the resized copy as well.
+
+The final point is the smallest whose mean minus 4 sigma of the swing and of the margin meets the limits of the cell's rows, 0.90 and 0.80. A point is smaller than another when none of its widths is wider and one is narrower. Where two passing points are not so ordered, the one with the lower energy per cycle is chosen. el_ad2cmos_1 has a correct row alone, so its points pass on a rate of at least 0.995.
+
+The copy stands in for a layout at each width. el_ecrl_buf_1 with pull-ups at 0.84 um and the evaluation nfets at 0.42 um was also drawn (eladia cell layout, section 6) and run by ``eladia mc el_ecrl_buf_1 --runs 200 --corner ss --build build/variants/buf_p2``. The comparison is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+   * - resized copy of the 4-site layout
+     - 1.000
+     - 0.9312
+     - 0.0092
+     - 0.8942
+   * - drawn 6-site variant with folded pull-ups
+     - 1.000
+     - 0.9233
+     - 0.0080
+     - 0.8913
+
+The copy reads the mean 0.9% high and the floor 0.3% high, and both fail the limit. A point whose floor passes by less than about 0.01 on a copy is therefore checked on its drawn layout before it is taken.
+
+3.2 Sweeps
+----------
+
+Every point below ran 200 samples, seeds 1 to 200, in the ss_mm section of the kit at ss_100C_1v60. The energy is the toggling figure per cycle at tt_025C_1v80 and 10 MHz. el_ecrl_buf_1 and el_ecrl_nand2_1 were swept over the whole grid by ``python -m eladia.sizing CELL``. el_ecrl_xor2_1 and el_cmos2ad_1 were swept over each width at the other's minimum by ``python -m eladia.sizing CELL --pullup 0.42,0.84,1.26 --evaluation 0.42`` and ``--pullup 0.42 --evaluation 0.84,1.26``, which ``--cross`` now runs as one, and el_ad2cmos_1 by ``python -m eladia.sizing el_ad2cmos_1 --cross``.
+
+The points of el_ecrl_buf_1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Evaluation (um)
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+     - Energy (fJ)
+   * - 0.42
+     - 0.42
+     - 0.695
+     - 0.9043
+     - 0.0063
+     - 0.8789
+     - 0.9973
+     - 0.0003
+     - 0.9962
+     - 17.66
+   * - 0.42
+     - 0.84
+     - 0.965
+     - 0.9091
+     - 0.0058
+     - 0.8859
+     - 0.9961
+     - 0.0004
+     - 0.9944
+     - 18.82
+   * - 0.42
+     - 1.26
+     - 0.885
+     - 0.9059
+     - 0.0050
+     - 0.8860
+     - 0.9949
+     - 0.0003
+     - 0.9937
+     - 20.27
+   * - 0.84
+     - 0.42
+     - 1.000
+     - 0.9312
+     - 0.0092
+     - 0.8942
+     - 0.9983
+     - 0.0001
+     - 0.9980
+     - 19.86
+   * - 0.84
+     - 0.84
+     - 1.000
+     - 0.9447
+     - 0.0082
+     - 0.9118
+     - 0.9979
+     - 0.0001
+     - 0.9975
+     - 24.73
+   * - 0.84
+     - 1.26
+     - 1.000
+     - 0.9470
+     - 0.0067
+     - 0.9201
+     - 0.9974
+     - 0.0001
+     - 0.9971
+     - 27.24
+   * - 1.26
+     - 0.42
+     - 1.000
+     - 0.9423
+     - 0.0080
+     - 0.9104
+     - 0.9986
+     - 0.0001
+     - 0.9983
+     - 22.45
+   * - 1.26
+     - 0.84
+     - 1.000
+     - 0.9532
+     - 0.0074
+     - 0.9235
+     - 0.9986
+     - 0.0000
+     - 0.9985
+     - 27.86
+   * - 1.26
+     - 1.26
+     - 1.000
+     - 0.9547
+     - 0.0062
+     - 0.9300
+     - 0.9983
+     - 0.0001
+     - 0.9977
+     - 31.56
+
+The points of el_ecrl_nand2_1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Evaluation (um)
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+     - Energy (fJ)
+   * - 0.42
+     - 0.42
+     - 0.960
+     - 0.9105
+     - 0.0066
+     - 0.8842
+     - 0.9969
+     - 0.0003
+     - 0.9957
+     - 18.52
+   * - 0.42
+     - 0.84
+     - 1.000
+     - 0.9473
+     - 0.0049
+     - 0.9278
+     - 0.9967
+     - 0.0003
+     - 0.9954
+     - 16.84
+   * - 0.42
+     - 1.26
+     - 1.000
+     - 0.9670
+     - 0.0032
+     - 0.9544
+     - 0.9963
+     - 0.0003
+     - 0.9951
+     - 15.56
+   * - 0.84
+     - 0.42
+     - 1.000
+     - 0.9241
+     - 0.0048
+     - 0.9047
+     - 0.9981
+     - 0.0001
+     - 0.9978
+     - 21.21
+   * - 0.84
+     - 0.84
+     - 1.000
+     - 0.9529
+     - 0.0038
+     - 0.9376
+     - 0.9982
+     - 0.0001
+     - 0.9980
+     - 18.90
+   * - 0.84
+     - 1.26
+     - 1.000
+     - 0.9692
+     - 0.0026
+     - 0.9590
+     - 0.9982
+     - 0.0001
+     - 0.9979
+     - 17.21
+   * - 1.26
+     - 0.42
+     - 1.000
+     - 0.9356
+     - 0.0036
+     - 0.9210
+     - 0.9983
+     - 0.0001
+     - 0.9981
+     - 24.17
+   * - 1.26
+     - 0.84
+     - 1.000
+     - 0.9588
+     - 0.0030
+     - 0.9467
+     - 0.9986
+     - 0.0001
+     - 0.9984
+     - 21.26
+   * - 1.26
+     - 1.26
+     - 1.000
+     - 0.9724
+     - 0.0021
+     - 0.9639
+     - 0.9986
+     - 0.0000
+     - 0.9984
+     - 19.02
+
+The points of el_ecrl_xor2_1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Evaluation (um)
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+     - Energy (fJ)
+   * - 0.42
+     - 0.42
+     - 1.000
+     - 0.9414
+     - 0.0041
+     - 0.9251
+     - 0.9961
+     - 0.0004
+     - 0.9946
+     - 7.44
+   * - 0.84
+     - 0.42
+     - 1.000
+     - 0.9474
+     - 0.0034
+     - 0.9336
+     - 0.9978
+     - 0.0001
+     - 0.9974
+     - 8.26
+   * - 1.26
+     - 0.42
+     - 1.000
+     - 0.9538
+     - 0.0029
+     - 0.9420
+     - 0.9981
+     - 0.0000
+     - 0.9980
+     - 9.50
+   * - 0.42
+     - 0.84
+     - 1.000
+     - 0.9665
+     - 0.0030
+     - 0.9547
+     - 0.9957
+     - 0.0003
+     - 0.9946
+     - 7.46
+   * - 0.42
+     - 1.26
+     - 1.000
+     - 0.9789
+     - 0.0023
+     - 0.9696
+     - 0.9954
+     - 0.0002
+     - 0.9946
+     - 8.70
+
+The points of el_cmos2ad_1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Evaluation (um)
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+     - Energy (fJ)
+   * - 0.42
+     - 0.42
+     - 1.000
+     - 0.9973
+     - 0.0002
+     - 0.9965
+     - 0.9973
+     - 0.0002
+     - 0.9965
+     - 13.85
+   * - 0.84
+     - 0.42
+     - 1.000
+     - 0.9982
+     - 0.0001
+     - 0.9978
+     - 0.9982
+     - 0.0001
+     - 0.9978
+     - 13.08
+   * - 1.26
+     - 0.42
+     - 1.000
+     - 0.9986
+     - 0.0001
+     - 0.9982
+     - 0.9986
+     - 0.0001
+     - 0.9982
+     - 13.06
+   * - 0.42
+     - 0.84
+     - 1.000
+     - 0.9972
+     - 0.0002
+     - 0.9964
+     - 0.9972
+     - 0.0002
+     - 0.9964
+     - 13.87
+   * - 0.42
+     - 1.26
+     - 1.000
+     - 0.9970
+     - 0.0002
+     - 0.9960
+     - 0.9970
+     - 0.0002
+     - 0.9960
+     - 15.70
+
+The points of el_ad2cmos_1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Evaluation (um)
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+     - Energy (fJ)
+   * - 0.42
+     - 0.42
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 22.84
+   * - 0.84
+     - 0.42
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 23.79
+   * - 1.26
+     - 0.42
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 24.42
+   * - 0.42
+     - 0.84
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 24.08
+   * - 0.42
+     - 1.26
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - 25.33
+
+The pull-up width sets the swing of el_ecrl_buf_1, and its evaluation width does little. In el_ecrl_nand2_1 the series pair of the tree is the weak side, and doubling the tree raises the floor from 0.884 to 0.928 while the energy falls by 9%. el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1 pass at the minimum, which the rule takes as the smallest point. Wider pull-ups of el_cmos2ad_1 cost about 6% less energy, which the rule does not weigh against size.
+
+3.3 Chosen sizes
+----------------
+
+The points chosen by the rule of section 3.1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pull-up (um)
+     - Evaluation (um)
+     - Swing mean-4sigma
+     - Energy (fJ)
+     - Passing points not chosen that are not wider
+   * - el_ecrl_buf_1
+     - 1.26
+     - 0.42
+     - 0.9104
+     - 22.45
+     - pull-up 0.84 um and evaluation 0.84 um, 24.73 fJ
+   * - el_ecrl_nand2_1
+     - 0.42
+     - 0.84
+     - 0.9278
+     - 16.84
+     - none
+   * - el_ecrl_xor2_1
+     - 0.42
+     - 0.42
+     - 0.9251
+     - 7.44
+     - none
+   * - el_cmos2ad_1
+     - 0.42
+     - 0.42
+     - 0.9965
+     - 13.85
+     - none
+   * - el_ad2cmos_1
+     - 0.42
+     - 0.42
+     - no row
+     - 22.84
+     - none
+
+4. Model bins at the least width
+================================
+
+The specification allows nfets of 0.36 um under areaid.standardc. The kit's combined library, which signoff, eladia char and eladia mc load, bins sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at L = 0.15 um to 0.18 um from W = 0.42 um upwards, six bins each. Below 0.42 um it has no bin, and ngspice stops with "could not find a valid modelname" at W = 0.36, 0.361, 0.37 and 0.39 um. The per-corner model cards of libs.ref/sky130_fd_pr do bin 0.36 um to 0.42 um, but they hold no mismatch sections, so neither the CI corners nor the mismatch samples can run a 0.36 um device. The study therefore starts at 0.42 um, the width the generator draws.
