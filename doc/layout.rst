@@ -345,7 +345,33 @@ The plans differ where the crossing meets the Y_N climb, as the table below show
 
 A rise from the centre of the lowered landing pad would leave a notch of met1 0.125 um wide under the crossing. The signoff run on the first el_ecrl_nand2_1 drawn that way failed met1.2 there, in Magic and in KLayout.
 
-6.2 Building a variant
+6.2 Folded NAND tree
+--------------------
+
+The plan of el_ecrl_nand2_1 with MN1 to MN4 of two fingers each and pull-ups of one finger draws the tree on two n islands. The series pair runs n1, MN1, Y, MN1, n1, MN2, VGND, MN2, n1 at the least pitch, so MN1 folds round Y and MN2 round the VGND contact. Their fingers meet n1 on three contacts. The parallel pair stands the diffusion spacing to the right, ordered VGND, MN3, Y_N, MN3, VGND, MN4, Y_N, MN4, VGND. The joins are listed below.
+
+* n1 is joined on met1 with an mcon at y = 0.50 um on each of its contacts. The mcon sits at the top of the contact's li1, 0.01 um under the 0.51 um track, so that the A contact can stand over the first n1 contact at the li1 spacing. The landing pads stand 0.145 um above the VGND rail.
+* One finger of each device is carried across on poly to the contact of the other at the height of the n gate contacts. The A contact stands over the first n1 contact, B over the VGND contact of the series pair, A_N over the first VGND contact of the parallel pair and B_N over the last.
+* Y climbs from its contact between the MN1 fingers and carries the MP2 contact. The pair stands as in the wide buffer tree of section 6, so that MP2 drops straight onto the climb.
+* The two Y_N contacts are joined by li1 over the VGND contact between them, at the height of the n gate contacts. Y_N climbs from the first, carries the MP1 contact and crosses back to its p contact on met1 along the 1.87 um track.
+
+An mcon on the 0.51 um track would reach 0.01 um above the contact's li1. A drc run of signoff on the tree drawn that way failed li.3 between that li1 and the A contact, in Magic and in KLayout.
+
+The ten contacts at their least pitch and the diffusion spacing between the islands end the tree 4.38 um from the left side, so the cell takes ten sites. A nine-site plan that shares a VGND contact between the two pairs was considered and not drawn. Its series pair must run VGND, MN2, n1, MN1, Y, MN1, n1, MN2, VGND, where the MN2 fingers need a poly strap over the band and the only room left for the A contact is over Y.
+
+6.3 Three-finger pull-ups
+-------------------------
+
+The plan of el_ecrl_buf_1 with MP1 and MP2 of three fingers each keeps the n row of section 4. Both pull-ups share one p diffusion, ordered Y_N, MP2, PC, MP2, Y_N, MP2, PC, MP1, Y, MP1, PC, MP1, Y at the least pitch, so each output lands on two contacts and PC on three. The wiring is listed below.
+
+* The PC bus of section 6.1 joins the three PC contacts.
+* Two fingers of each pull-up are carried down and across on poly to the contact of the third at the height of the p gate contacts. The MP2 contact stays at 0.51 um and the MP1 contact sits on the Y_N climb.
+* Y climbs the left edge and runs along the li1 lane at y = 1.445 um to 1.615 um to a column that rises to its first p contact. The lane carries the MP2 contact. The column joins the second Y contact on the band track at y = 1.765 um to 1.935 um, under the PC contact between them.
+* Y_N runs along the n contact row to its climb at x = 3.305 um, one pitch past the last Y contact. Its crossing along the 1.87 um track lands on both Y_N contacts, each of which reaches down to the track. Each landing pad of the crossing stands the met1 spacing to the side of the PC landing pads, as in section 6.1.
+
+The p row ends 3.00 um from the left side and the Y_N climb stands one pitch past it, so the cell takes eight sites. A seven-site row would put the Y_N climb under the Y join on the band track, and was not drawn.
+
+6.4 Building a variant
 ----------------------
 
 A sizing study builds a variant from a CDL of its own, in a build folder of its own, without a change to the cell table. The command below builds el_ecrl_buf_1 with MP1 and MP2 at W_p and MN1 and MN2 at W_n, given in FILE. Any other laid-out cell is built the same way.
@@ -360,7 +386,7 @@ signoff extract reads the views that its configuration names and writes into bui
 
 The schematic lists each device once at its whole width. signoff's lvs merges parallel devices before it compares sizes, so the fingers of one device match it as one device of the summed width. The extracted netlist lists every finger as a device of 0.42 um.
 
-6.3 Drawn variants
+6.5 Drawn variants
 ------------------
 
 The table below lists the widths that the generator draws and those it does not. Sites and area of each drawn variant come from the lef and lvs items of ``signoff run signoff/eladia.toml --only drc,lvs,abutment,lef,pex,original``, run on a scratch copy of the repository in which the cell's entry of the configuration named the variant's .mag, CDL and LEF.
@@ -412,8 +438,15 @@ The table below lists the widths that the generator draws and those it does not.
      - no plan
    * - el_ecrl_buf_1
      - 1.26
-     - any
-     - 3, any
+     - 0.42
+     - 3, 1
+     - 8
+     - 10.0096
+     - drawn
+   * - el_ecrl_buf_1
+     - 1.26
+     - 0.84
+     - 3, 2
      - none
      - none
      - no plan
@@ -432,9 +465,23 @@ The table below lists the widths that the generator draws and those it does not.
      - 7.5072
      - drawn
    * - el_ecrl_nand2_1
-     - any
+     - 0.42
+     - 0.84
+     - 1, 2
+     - 10
+     - 12.512
+     - drawn
+   * - el_ecrl_nand2_1
      - 0.84 or more
-     - any, 2 or 3
+     - 0.84
+     - 2 or 3, 2
+     - none
+     - none
+     - no plan
+   * - el_ecrl_nand2_1
+     - any
+     - 1.26
+     - any, 3
      - none
      - none
      - no plan
@@ -455,6 +502,46 @@ The table below lists the widths that the generator draws and those it does not.
 
 On each drawn variant that run found no DRC violation and no abutment violation, matched every device and port, and passed the LEF and original checks. It matched four devices and nine ports on el_ecrl_buf_1, six devices and eleven ports on el_ecrl_nand2_1, and six devices and eight ports on el_cmos2ad_1. tests/test_fingers.py builds each drawn variant, compares the widths of its extracted fingers, its LEF width and the tracks each pin reaches, and routes its LEF beside hd cells in all four orientations as tests/test_route.py routes the committed cells.
 
-The folded pull-ups leave el_ecrl_nand2_1 at the six sites of its committed layout. el_ecrl_buf_1 grows from four sites to six, because the folded p row ends at 2.16 um and its Y_N climb stands one pitch past the last PC contact. el_cmos2ad_1 grows from six sites to eight, because its inverter needs a p island of its own the diffusion spacing past the pair. Any set of widths of the three cells that the table does not list has no plan.
+The folded pull-ups leave el_ecrl_nand2_1 at the six sites of its committed layout. el_ecrl_buf_1 grows from four sites to six, because the folded p row ends at 2.16 um and its Y_N climb stands one pitch past the last PC contact. el_cmos2ad_1 grows from six sites to eight, because its inverter needs a p island of its own the diffusion spacing past the pair. The folded NAND tree takes el_ecrl_nand2_1 from six sites to ten, and the three-finger pull-ups take el_ecrl_buf_1 from four to eight (sections 6.2 and 6.3). Any set of widths of the three cells that the table does not list has no plan.
 
-An evaluation device of three fingers puts its output on two contacts of the n row, and no plan was drawn that joins them beside the gate contacts of the band. No plan combines folded pull-ups with a folded evaluation tree, and el_ecrl_nand2_1 has no plan with a tree of two fingers. A pull-up of three fingers has no plan either.
+An evaluation device of three fingers puts its output on two contacts of the n row, and no plan was drawn that joins them beside the gate contacts of the band. No plan combines wide pull-ups with a folded evaluation tree. Pull-ups of three fingers have a plan in el_ecrl_buf_1 alone.
+
+The tracks that each signal pin of the two newest variants reaches are listed below. They were read from the LEFs of the builds in build/variants/nand2_tree and build/variants/buf_pull3 with the pin_tracks helper of tests/test_route.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Pin
+     - li1 tracks (um)
+     - met1
+   * - el_ecrl_nand2_1, tree of two fingers
+     - A
+     - 1.19, 1.53
+     - none
+   * - el_ecrl_nand2_1, tree of two fingers
+     - A_N, B, B_N
+     - 0.85, 1.19
+     - none
+   * - el_ecrl_nand2_1, tree of two fingers
+     - Y
+     - 0.85, 1.19, 1.53
+     - none
+   * - el_ecrl_nand2_1, tree of two fingers
+     - Y_N
+     - 0.51, 0.85, 1.19
+     - wire on the 1.87 um track
+   * - el_ecrl_buf_1, pull-ups of three fingers
+     - A, A_N
+     - 0.85, 1.19
+     - none
+   * - el_ecrl_buf_1, pull-ups of three fingers
+     - Y
+     - 0.51, 0.85, 1.19, 1.53, 2.21
+     - none
+   * - el_ecrl_buf_1, pull-ups of three fingers
+     - Y_N
+     - 0.51, 0.85, 1.19
+     - wire on the 1.87 um track
+
+A loses the 0.85 um track to the landing pad of the n1 wire under its contact, and Y loses the 0.51 um track to that wire, which crosses its column.

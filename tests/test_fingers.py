@@ -23,8 +23,13 @@ def variant(pull_up, evaluation):
 WIDE_TREE = variant(0.42, 0.84)
 
 
-def pulled_up(name):
-    return cells.resized(cells.cell(name), {"MP1": 0.84, "MP2": 0.84})
+def pulled_up(name, width=0.84):
+    return cells.resized(cells.cell(name), {"MP1": width, "MP2": width})
+
+
+def nand2_tree(width):
+    nand2 = cells.cell("el_ecrl_nand2_1")
+    return cells.resized(nand2, {device.name: width for device in nand2.devices if device.model == cells.NFET})
 
 
 # Cell at the widths of each drawn variant, its plan and its width in sites
@@ -33,8 +38,10 @@ VARIANTS = {
     "buf_pull":     (pulled_up("el_ecrl_buf_1"),   ecrl.BUF_1_P2,     6),
     "nand2_pull":   (pulled_up("el_ecrl_nand2_1"), ecrl.NAND2_1_P2,   6),
     "cmos2ad_pull": (pulled_up("el_cmos2ad_1"),    ecrl.CMOS2AD_1_P2, 8),
+    "nand2_tree":   (nand2_tree(0.84),             ecrl.NAND2_1_N2,   10),
+    "buf_pull3":    (pulled_up("el_ecrl_buf_1", 1.26), ecrl.BUF_1_P3, 8),
 }
-PULL_UPS = ("buf_pull", "nand2_pull", "cmos2ad_pull")
+PULL_UPS = ("buf_pull", "nand2_pull", "cmos2ad_pull", "buf_pull3")
 
 
 # ----------------------------------------------------------------------
@@ -139,6 +146,39 @@ def test_fingers_share_their_diffusion_contacts():
                for index in gates)
 
 
+def test_nand2_tree_rows():
+    nets = [item.net for item in ecrl.NAND2_1_N2.nfets if isinstance(item, ecrl.Contact)]
+    assert nets == ["n1", "Y", "n1", "VGND", "n1", "VGND", "Y_N", "VGND", "Y_N", "VGND"]
+    left, right = ecrl.islands(ecrl.NAND2_1_N2.nfets)
+    reach = ecrl.CONTACT / 2 + ecrl.DIFF_ENCLOSURE
+    assert (right[0].x - reach) - (left[-1].x + reach) == pytest.approx(ecrl.DIFF_SPACE)
+
+
+def test_each_nand2_tree_finger_reaches_a_contact_of_its_gate_net():
+    cell = VARIANTS["nand2_tree"][0]
+    gates = {device.name: device.gate for device in cell.devices}
+    found = poly_nets(ecrl.render(cell, ecrl.NAND2_1_N2))
+    assert sorted(device for device, _ in found if device.startswith("MN")) == sorted(
+        ["MN1", "MN2", "MN3", "MN4"] * 2)
+    for device, nets in found:
+        assert nets == {gates[device]}, f"a {device} finger reaches {sorted(nets)}"
+
+
+@pytest.mark.parametrize("kept, pieces", [((), 3), ((0,), 2), ((1,), 2)])
+def test_n1_without_its_whole_wire_is_refused(kept, pieces):
+    plan = ecrl.NAND2_1_N2
+    wires = tuple(wire for index, wire in enumerate(plan.wires) if index in kept)
+    with pytest.raises(ecrl.DrawError, match=f"net n1 lies on {pieces} separate li1 pieces"):
+        ecrl.render(VARIANTS["nand2_tree"][0], dataclasses.replace(plan, wires=wires))
+
+
+def test_y_n_contacts_left_apart_are_refused():
+    li1 = tuple(item for item in ecrl.NAND2_1_N2.li1 if not (item[0] == "Y_N" and item[3] - item[1] > 0.5))
+    plan = dataclasses.replace(ecrl.NAND2_1_N2, li1=li1)
+    with pytest.raises(ecrl.DrawError, match="net Y_N lies on 2 separate li1 pieces"):
+        ecrl.render(VARIANTS["nand2_tree"][0], plan)
+
+
 @pytest.mark.parametrize("key", sorted(VARIANTS))
 def test_variant_fills_whole_sites(key, tmp_path):
     cell, _, sites = VARIANTS[key]
@@ -146,17 +186,27 @@ def test_variant_fills_whole_sites(key, tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for pull-ups and an "
-                                       "evaluation tree both of two fingers, or for a device of three")
-@pytest.mark.parametrize("pull_up, evaluation", [(0.84, 0.84), (0.42, 1.26), (1.26, 0.42), (1.26, 1.26)])
+                                       "evaluation tree both wider than one finger, or for an evaluation "
+                                       "device of three")
+@pytest.mark.parametrize("pull_up, evaluation", [(0.84, 0.84), (0.42, 1.26), (1.26, 1.26), (1.26, 0.84)])
 def test_other_buffer_widths_are_drawn(pull_up, evaluation):
     ecrl.render(variant(pull_up, evaluation), ecrl.plan_of(variant(pull_up, evaluation)))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for an el_ecrl_nand2_1 tree "
-                                       "of two fingers")
+def test_three_finger_pull_ups_are_drawn():
+    cell = variant(1.26, 0.42)
+    ecrl.render(cell, ecrl.plan_of(cell))
+
+
 def test_wide_nand2_tree_is_drawn():
-    nand2 = cells.cell("el_ecrl_nand2_1")
-    wide = cells.resized(nand2, {device.name: 0.84 for device in nand2.devices if device.model == cells.NFET})
+    wide = nand2_tree(0.84)
+    ecrl.render(wide, ecrl.plan_of(wide))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for an el_ecrl_nand2_1 tree "
+                                       "of three fingers")
+def test_nand2_tree_of_three_fingers_is_drawn():
+    wide = nand2_tree(1.26)
     ecrl.render(wide, ecrl.plan_of(wide))
 
 
@@ -164,9 +214,10 @@ def test_wide_nand2_tree_is_drawn():
 # Folded pull-ups
 # ----------------------------------------------------------------------
 
-def on_bus(met1):
-    """The met1 under the PC label of the folded plans."""
-    label = db.Box(ecrl.um(ecrl.FOLDED[0].x), ecrl.um(2.21), ecrl.um(ecrl.FOLDED[0].x), ecrl.um(2.21))
+def on_bus(met1, plan=ecrl.BUF_1_P2):
+    """The met1 under a plan's PC label."""
+    x, y = next((x, y) for net, x, y in plan.labels if net == "PC")
+    label = db.Box(ecrl.um(x), ecrl.um(y), ecrl.um(x), ecrl.um(y))
     return met1.interacting(db.Region(label.enlarged(1)))
 
 
@@ -182,7 +233,9 @@ def test_each_pull_up_finger_reaches_a_contact_of_its_gate_net(key):
     cell, plan, _ = VARIANTS[key]
     gates = {device.name: device.gate for device in cell.devices}
     found = poly_nets(ecrl.render(cell, plan))
-    assert sorted(device for device, _ in found if device in ("MP1", "MP2")) == ["MP1", "MP1", "MP2", "MP2"]
+    wanted = sorted(name for name, count in ecrl.finger_counts(cell) if name in ("MP1", "MP2")
+                    for _ in range(count))
+    assert sorted(device for device, _ in found if device in ("MP1", "MP2")) == wanted
     for device, nets in found:
         assert nets == {gates[device]}, f"a {device} finger reaches {sorted(nets)}"
 
@@ -191,7 +244,7 @@ def test_each_pull_up_finger_reaches_a_contact_of_its_gate_net(key):
 def test_each_pc_contact_lands_on_the_bus(key):
     cell, plan, _ = VARIANTS[key]
     canvas = ecrl.render(cell, plan)
-    bus = on_bus(canvas.region(ecrl.MET1))
+    bus = on_bus(canvas.region(ecrl.MET1), plan)
     cuts = canvas.region(ecrl.MCON) & bus
     xs = sorted(ecrl.um(item.x) for item in plan.pfets if isinstance(item, ecrl.Contact) and item.net == "PC")
     assert sorted(cut.bbox().center().x for cut in cuts.each()) == xs
@@ -218,6 +271,35 @@ def test_swapped_pull_up_fingers_are_refused():
     plan = dataclasses.replace(ecrl.BUF_1_P2, pfets=row)
     with pytest.raises(ecrl.DrawError, match="MP1 sits between"):
         ecrl.check_plan(VARIANTS["buf_pull"][0], plan)
+
+
+def test_three_finger_pull_ups_share_their_diffusion():
+    row = ecrl.TRIPLED
+    assert len(ecrl.islands(row)) == 1
+    nets = [item.net for item in row if isinstance(item, ecrl.Contact)]
+    assert nets == ["Y_N", "PC", "Y_N", "PC", "Y", "PC", "Y"]
+    assert [item.device for item in row if isinstance(item, ecrl.Gate)] == ["MP2"] * 3 + ["MP1"] * 3
+
+
+def test_both_y_n_contacts_land_on_the_crossing():
+    canvas = ecrl.render(VARIANTS["buf_pull3"][0], ecrl.BUF_1_P3)
+    cuts = canvas.region(ecrl.MCON) & db.Region(db.Box(0, ecrl.um(1.80), ecrl.um(3.68), ecrl.um(1.94)))
+    xs = sorted(cut.bbox().center().x for cut in cuts.each())
+    assert xs == [ecrl.um(x) for x in ecrl.TRIPLED_Y_N + [ecrl.PAST]]
+
+
+def test_y_n_contact_left_off_the_crossing_is_refused():
+    wires = tuple(wire for wire in ecrl.BUF_1_P3.wires if wire[0] != "Y_N")
+    plan = dataclasses.replace(ecrl.BUF_1_P3, wires=wires)
+    with pytest.raises(ecrl.DrawError, match="net Y_N lies on 2 separate li1 pieces"):
+        ecrl.render(VARIANTS["buf_pull3"][0], plan)
+
+
+def test_a_third_pull_up_finger_left_without_its_strap_is_refused():
+    kept = ecrl.BUF_1_P3.poly[:2] + ecrl.BUF_1_P3.poly[4:]
+    plan = dataclasses.replace(ecrl.BUF_1_P3, poly=kept)
+    with pytest.raises(ecrl.DrawError, match="gate net Y reaches contacts on no net"):
+        ecrl.render(VARIANTS["buf_pull3"][0], plan)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the generator has no plan for two-finger pull-ups "

@@ -537,11 +537,128 @@ CMOS2AD_1_P2 = Plan(
             ("PC", FOLDED[0].x, TRACKS[6])),
 )
 
+def pitched(left, nets, devices):
+    """Contacts at the least pitch from left, a gate between each two."""
+    row = []
+    for step, net in enumerate(nets):
+        x = round(left + step * PITCH, 3)
+        if step:
+            row.append(Gate(devices[step - 1], round(x - PITCH / 2, 3)))
+        row.append(Contact(net, x))
+    return tuple(row)
+
+
+def contacts_of(row, net):
+    return [item.x for item in row if isinstance(item, Contact) and item.net == net]
+
+
+def gates_of(row, device):
+    return [item.x for item in row if isinstance(item, Gate) and item.device == device]
+
+
+# The series pair of the NAND folds MN1 round Y and MN2 round a VGND
+# contact, so their fingers meet n1 on three contacts. The parallel pair
+# folds each device round a Y_N contact on an island of its own. n1 is
+# joined on met1 at the top of its contacts, low enough that the A
+# contact can stand over the first. The Y_N contacts are joined over the
+# VGND contact between them at the height of the n gate contacts. The
+# pair stands as in the wide buffer tree so that MP2 drops straight onto
+# the Y climb.
+N_MCON   = KNEE - CONTACT / 2                                 # mcon at the top of an n contact
+SERIES   = pitched(0.295, ("n1", "Y", "n1", "VGND", "n1"), ("MN1", "MN1", "MN2", "MN2"))
+PARALLEL = round(SERIES[-1].x + 2 * (CONTACT / 2 + DIFF_ENCLOSURE) + DIFF_SPACE, 3)
+SHUNT    = pitched(PARALLEL, ("VGND", "Y_N", "VGND", "Y_N", "VGND"), ("MN3", "MN3", "MN4", "MN4"))
+
+SERIES_N1   = contacts_of(SERIES, "n1")
+SERIES_VGND = contact_of(SERIES, "VGND")
+SHUNT_Y_N   = contacts_of(SHUNT, "Y_N")
+SHUNT_VGND  = contacts_of(SHUNT, "VGND")
+
+NAND2_1_N2 = Plan(
+    sites=10,
+    nfets=SERIES + SHUNT,
+    pfets=pair(0.51, 1.42),
+    pads=(Pad("MN1", SERIES_N1[0], LOW), Pad("MN2", SERIES_VGND, LOW),
+          Pad("MN3", SHUNT_VGND[0], LOW), Pad("MN4", SHUNT_VGND[-1], LOW, finger=1),
+          Pad("MP2", 0.725, UPPER), Pad("MP1", SHUNT_Y_N[0], UPPER)),
+    poly=(tied("A", gates_of(SERIES, "MN1")[1], SERIES_N1[0])
+          + tied("B", gates_of(SERIES, "MN2")[1], SERIES_VGND)
+          + tied("A_N", gates_of(SHUNT, "MN3")[1], SHUNT_VGND[0])
+          + tied("B_N", gates_of(SHUNT, "MN4")[0], SHUNT_VGND[-1])),
+    li1=(column("Y", 0.725, FOOT, TRACK[1]),
+         ("Y",   0.64,  TRACK[0],  1.505, TRACK[1]),
+         ("Y",   1.335, TRACK[0],  1.505, HEAD),
+         ("PC",  0.88,  PC_LI1[0], 1.05,  PC_LI1[1]),
+         column("A",   SERIES_N1[0],   N_PAD[0], MID_LANE + CONTACT),
+         column("B",   SERIES_VGND,    N_PAD[0]),
+         column("A_N", SHUNT_VGND[0],  N_PAD[0]),
+         column("B_N", SHUNT_VGND[-1], N_PAD[0]),
+         column("Y_N", SHUNT_Y_N[0],   FOOT,     CLIMB),
+         column("Y_N", SHUNT_Y_N[1],   FOOT,     N_PAD[0] + CONTACT),
+         ("Y_N", SHUNT_Y_N[0] - CONTACT / 2, N_PAD[0], SHUNT_Y_N[1] + CONTACT / 2, N_PAD[0] + CONTACT)),
+    crossing=("Y_N", ((SHUNT_Y_N[0], TRACKS[5]), (0.51, TRACKS[5]), (0.51, P_MCON))),
+    wires=(("n1", ((SERIES_N1[0], N_MCON), (SERIES_N1[1], N_MCON))),
+           ("n1", ((SERIES_N1[1], N_MCON), (SERIES_N1[2], N_MCON)))),
+    labels=(("A", SERIES_N1[0], 1.00), ("B", SERIES_VGND, 0.93), ("A_N", SHUNT_VGND[0], 0.93),
+            ("B_N", SHUNT_VGND[-1], 0.93), ("Y", 0.725, 1.00), ("Y_N", SHUNT_Y_N[0], 1.00),
+            ("PC", 0.965, 2.21)),
+)
+
+# Pull-ups of three fingers share one p diffusion, MP2 round two Y_N
+# contacts and MP1 round two Y contacts. Y climbs the left edge and runs
+# along the 1.53 um lane to its first contact, and joins its second under
+# the last PC contact. The Y_N climb stands one pitch past the row. Its
+# crossing along the 1.87 um track lands on both Y_N contacts, each
+# landing pad a met1 space to the side of the PC landing pads.
+TRIPLED = pitched(0.295, ("Y_N", "PC", "Y_N", "PC", "Y", "PC", "Y"),
+                  ("MP2", "MP2", "MP2", "MP1", "MP1", "MP1"))
+PAST    = round(TRIPLED[-1].x + PITCH, 3)
+
+TRIPLED_Y_N = contacts_of(TRIPLED, "Y_N")
+TRIPLED_MP2 = gates_of(TRIPLED, "MP2")
+TRIPLED_MP1 = gates_of(TRIPLED, "MP1")
+
+
+def tripled_li1(row):
+    """Y from the left edge along the 1.53 um lane to its first contact and
+    on to its second along the band track, and each Y_N contact down to an
+    mcon on the 1.87 um track."""
+    first, second = contacts_of(row, "Y")
+    half = CONTACT / 2
+    legs = tuple(("Y_N", x - half, TRACKS[5] - half, x + half, SHELF) for x in contacts_of(row, "Y_N"))
+    return (("Y", 0.085,         FOOT,     0.255,         MID_LANE + CONTACT),
+            ("Y", 0.085,         MID_LANE, first + half,  MID_LANE + CONTACT),
+            ("Y", first - half,  MID_LANE, first + half,  HEAD),
+            ("Y", first - half,  TRACK[0], second + half, TRACK[1]),
+            ("Y", second - half, TRACK[0], second + half, HEAD)) + legs
+
+
+BUF_1_P3 = Plan(
+    sites=8,
+    nfets=BUF_1.nfets,
+    pfets=TRIPLED,
+    pads=(Pad("MN1", 0.51, LOW), Pad("MN2", 1.19, LOW),
+          Pad("MP2", 0.51, UPPER), Pad("MP1", PAST, UPPER, finger=2)),
+    poly=(hung("Y", TRIPLED_MP2[1], 0.51) + hung("Y", TRIPLED_MP2[2], 0.51)
+          + hung("Y_N", TRIPLED_MP1[0], PAST) + hung("Y_N", TRIPLED_MP1[1], PAST)),
+    li1=bent("A_N", 0.51, 0.85) + tripled_li1(TRIPLED) + (
+        column("A", 1.19),
+        ("Y_N", 1.12, FOOT, PAST + CONTACT / 2, KNEE),
+        column("Y_N", PAST, FOOT, CLIMB)),
+    crossing=("Y_N", ((PAST, TRACKS[5]), (TRIPLED_Y_N[1], TRACKS[5]))),
+    wires=(("Y_N", ((TRIPLED_Y_N[1], TRACKS[5]), (TRIPLED_Y_N[0], TRACKS[5]))),) + pc_bus(TRIPLED),
+    labels=(("A_N", 0.51, 0.93), ("A", 1.19, 0.93), ("Y", 0.17, 1.00),
+            ("Y_N", PAST, 1.00), ("PC", contact_of(TRIPLED, "PC"), TRACKS[6])),
+)
+
 FINGERED = {
     ("el_ecrl_buf_1",   (("MP1", 1), ("MP2", 1), ("MN1", 2), ("MN2", 2))): BUF_1_N2,
     ("el_ecrl_buf_1",   (("MP1", 2), ("MP2", 2), ("MN1", 1), ("MN2", 1))): BUF_1_P2,
+    ("el_ecrl_buf_1",   (("MP1", 3), ("MP2", 3), ("MN1", 1), ("MN2", 1))): BUF_1_P3,
     ("el_ecrl_nand2_1", (("MP1", 2), ("MP2", 2), ("MN1", 1), ("MN2", 1),
                          ("MN3", 1), ("MN4", 1))): NAND2_1_P2,
+    ("el_ecrl_nand2_1", (("MP1", 1), ("MP2", 1), ("MN1", 2), ("MN2", 2),
+                         ("MN3", 2), ("MN4", 2))): NAND2_1_N2,
     ("el_cmos2ad_1",    (("MP1", 2), ("MP2", 2), ("MPI", 1), ("MNI", 1), ("MN1", 1),
                          ("MN2", 1))): CMOS2AD_1_P2,
 }
