@@ -65,7 +65,7 @@ The twelve findings of the plan's review are listed below.
      - Sizing at the edge of the pass count made signoff's 30 fixed samples fail often.
      - medium
      - Sizes are set on the mean minus 4 sigma of swing and margin over 200 samples at ss.
-     - Not built yet. The sizing rule test is step 4.
+     - eladia/sizing.py chooses the smallest point whose floors meet the rows, and tests/test_sizing.py holds the rule to a floor just below each limit, a cheaper wider point, and two unordered points in both orders. The sweeps of eladia sizing, section 3, set el_ecrl_buf_1 and el_ecrl_nand2_1 wider, and every correct row of signoff's 30 samples then holds at both corners.
    * - R10
      - eladia mc drew another mismatch population than signoff.
      - medium

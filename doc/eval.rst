@@ -155,6 +155,48 @@ Over the samples at ss_100C_1v60 the swing of el_ecrl_buf_1 ran from 0.8978 to 0
 
 The swing is set by the low output in hold after a change of state. Once the input pair has returned to null, the tree of the low output lets go of it, and the two load buffers, which evaluate on the next phase at the same time, pull it up through the gate capacitance of their evaluation transistors. In the nominal run at ss_100C_1v60 the low output of el_ecrl_buf_1 reached 0.133 V and 0.157 V at the end of hold after a change of state and 0.042 V and 0.048 V after none. In a copy of the same deck, run once in ngspice and not kept, the PC of the two loads was held at 0 V. The low output then stayed within 0.4 mV of VGND and the swing was 0.9972. No size was changed for these figures. The margin is not affected, because the inputs are still valid at the end of evaluate.
 
+The figures above are those of the least widths. After the sizing study el_ecrl_buf_1 carries pull-ups of 1.26 um and el_ecrl_nand2_1 a tree of 0.84 um (eladia sizing, section 3.3), and every gate's fan-out is the sized el_ecrl_buf_1. The nominal figures of ``signoff run signoff/eladia.toml`` on the commit that builds them are listed below. Every correct row then holds over the 30 samples at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Swing, tt
+     - Swing, ss
+     - Margin, tt
+     - Margin, ss
+     - Correct, tt and ss
+   * - el_ecrl_buf_1
+     - 0.9757
+     - 0.9388
+     - 0.9984
+     - 0.9984
+     - 30 of 30
+   * - el_ecrl_nand2_1
+     - 0.9920
+     - 0.9485
+     - 0.9977
+     - 0.9962
+     - 30 of 30
+   * - el_ecrl_xor2_1
+     - 0.9777
+     - 0.9355
+     - 0.9976
+     - 0.9962
+     - 30 of 30
+   * - el_cmos2ad_1
+     - 0.9982
+     - 0.9974
+     - 0.9982
+     - 0.9974
+     - 30 of 30
+   * - el_ad2cmos_1
+     - no row
+     - no row
+     - no row
+     - no row
+     - 30 of 30
+
 4. Stage time
 =============
 

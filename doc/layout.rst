@@ -253,7 +253,7 @@ tests/test_route.py also places each laid-out cell in two rows with sky130_fd_sc
 5. Cell widths
 ==============
 
-The widths below come from the lef size items of ``signoff run signoff/eladia.toml --only drawn``, and the areas from its lvs figures. For el_ecrl_buf_1 and el_ecrl_nand2_1 that run was on the layouts drawn for pin access, whose widths did not change from the first landing. For the three other cells it was on the layouts of the landing that added them. The kit's widths are those of its installed LEF.
+The widths below are those of the cells at the sizes of the sizing study (eladia sizing, section 3.3), from the lef size items of ``signoff run signoff/eladia.toml`` on the commit that builds them, and the areas from its lvs figures. el_ecrl_buf_1 carries three-finger pull-ups and el_ecrl_nand2_1 a two-finger tree (section 6). The kit's widths are those of its installed LEF.
 
 .. list-table::
    :header-rows: 1
@@ -265,15 +265,15 @@ The widths below come from the lef size items of ``signoff run signoff/eladia.to
      - Kit cell
      - Kit sites
    * - el_ecrl_buf_1
-     - 4
-     - 1.84
-     - 5.0048
+     - 8
+     - 3.68
+     - 10.0096
      - sky130_fd_sc_hd__buf_1
      - 3
    * - el_ecrl_nand2_1
-     - 6
-     - 2.76
-     - 7.5072
+     - 10
+     - 4.60
+     - 12.512
      - sky130_fd_sc_hd__nand2_1
      - 3
    * - el_ecrl_xor2_1
@@ -295,7 +295,7 @@ The widths below come from the lef size items of ``signoff run signoff/eladia.to
      - sky130_fd_sc_hd__buf_1
      - 3
 
-Every cell is wider than the kit cell it is compared with. A dual-rail ECRL gate has twice the gate inputs of its static counterpart. In el_ecrl_buf_1 and el_ecrl_nand2_1 each gate net needs its own poly pad at a 0.48 um pitch, and the pads set the width.
+Every cell is wider than the kit cell it is compared with. A dual-rail ECRL gate has twice the gate inputs of its static counterpart. At the least widths each gate net of el_ecrl_buf_1 and el_ecrl_nand2_1 needs its own poly pad at a 0.48 um pitch, and the pads set the width at four and six sites. At their sized widths the fingers set it, the three-finger pull-ups of el_ecrl_buf_1 at eight sites and the two-finger tree of el_ecrl_nand2_1 at ten (sections 6.2 and 6.3).
 
 The n row sets the width of el_ecrl_xor2_1. Its four two-high stacks at the least pitch of the rules put 3.16 um between the end contacts, with 0.215 um from each contact to its gate and 0.36 um between the two gates of a stack. Each end contact stands 0.26 um from the cell side, which keeps the diffusion 0.135 um from it. The row is therefore 3.68 um, exactly eight sites, with no spare width. The gate contacts, the pair and the three met1 wires are fitted over it. Shared gate contacts and the A_N strap take the place of the space that one contact for each gate would need.
 
@@ -307,7 +307,7 @@ The widths of the interface cells are set as follows.
 6. Fingers
 ==========
 
-A device of the cell table whose width is k times 0.42 um, for k of 1 to 3, is drawn as k fingers of 0.42 um in its row. The fingers stand side by side and share the diffusion contacts between them, and each finger's poly reaches a gate contact of the device's gate net. eladia/layout/ecrl.py takes k from each device's width and picks the plan by the cell's name and the finger count of every device. A cell at the table's widths gets the plans of section 4, so the committed layouts are unchanged. Any other width, and any set of counts with no plan, stops the build with the devices and counts it could not draw.
+A device of the cell table whose width is k times 0.42 um, for k of 1 to 3, is drawn as k fingers of 0.42 um in its row. The fingers stand side by side and share the diffusion contacts between them, and each finger's poly reaches a gate contact of the device's gate net. eladia/layout/ecrl.py takes k from each device's width and picks the plan by the cell's name and the finger count of every device. A cell whose devices are all one finger wide gets the plans of section 4. The sized el_ecrl_buf_1 and el_ecrl_nand2_1 of the cell table take the plans of sections 6.3 and 6.2. Any other width, and any set of counts with no plan, stops the build with the devices and counts it could not draw.
 
 The plan of el_ecrl_buf_1 with MN1 and MN2 of two fingers each folds each evaluation device round its output. The n row runs VGND, MN1, Y, MN1, VGND, MN2, Y_N, MN2, VGND, one diffusion with the contacts at the least pitch inside each device. Y and Y_N climb straight up from their contacts between the fingers, and each climb carries the pull-up contact of its gate net. The two MN1 fingers join on poly at the height of the n gate contacts under the Y climb, with the A_N contact at the left of the row. The MN2 fingers join in the same way under Y_N, with the A contact at the right. The pair stands 0.215 um further right than in el_ecrl_buf_1, so that MP2 drops straight onto the Y climb, and Y_N crosses back to its p contact on met1 along the 1.87 um track as before.
 
@@ -407,7 +407,7 @@ The table below lists the widths that the generator draws and those it does not.
      - 1, 1
      - 4
      - 5.0048
-     - committed, section 5
+     - drawn, the least widths
    * - el_ecrl_buf_1
      - 0.42
      - 0.84
@@ -442,7 +442,7 @@ The table below lists the widths that the generator draws and those it does not.
      - 3, 1
      - 8
      - 10.0096
-     - drawn
+     - committed, section 5
    * - el_ecrl_buf_1
      - 1.26
      - 0.84
@@ -456,7 +456,7 @@ The table below lists the widths that the generator draws and those it does not.
      - 1, 1
      - 6
      - 7.5072
-     - committed, section 5
+     - drawn, the least widths
    * - el_ecrl_nand2_1
      - 0.84
      - 0.42
@@ -470,7 +470,7 @@ The table below lists the widths that the generator draws and those it does not.
      - 1, 2
      - 10
      - 12.512
-     - drawn
+     - committed, section 5
    * - el_ecrl_nand2_1
      - 0.84 or more
      - 0.84

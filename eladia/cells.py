@@ -85,21 +85,22 @@ def pfal_latch():
 # ----------------------------------------------------------------------
 
 # An ECRL tree pulls an output to VGND when that output must read 0.
+# The widths of the release-one cells are those of the sizing study.
 # A PFAL tree passes PC to an output when that output must read 1.
 CELLS = (
     Cell("el_ecrl_buf_1", "ECRL", "Y = A",
          ("A", "A_N", "PC", "Y", "Y_N"), "buf_1", "one",
-         ecrl_pullups() + (
+         ecrl_pullups(3 * WIDTH) + (
              n("MN1", "Y", "A_N", "VGND"),
              n("MN2", "Y_N", "A", "VGND"))),
 
     Cell("el_ecrl_nand2_1", "ECRL", "Y = !(A & B)",
          ("A", "A_N", "B", "B_N", "PC", "Y", "Y_N"), "nand2_1", "one",
          ecrl_pullups() + (
-             n("MN1", "Y", "A", "n1"),
-             n("MN2", "n1", "B", "VGND"),
-             n("MN3", "Y_N", "A_N", "VGND"),
-             n("MN4", "Y_N", "B_N", "VGND"))),
+             n("MN1", "Y", "A", "n1", 2 * WIDTH),
+             n("MN2", "n1", "B", "VGND", 2 * WIDTH),
+             n("MN3", "Y_N", "A_N", "VGND", 2 * WIDTH),
+             n("MN4", "Y_N", "B_N", "VGND", 2 * WIDTH))),
 
     Cell("el_ecrl_xor2_1", "ECRL", "Y = A ^ B",
          ("A", "A_N", "B", "B_N", "PC", "Y", "Y_N"), "xor2_1", "one",

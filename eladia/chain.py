@@ -406,7 +406,7 @@ def balance(wave, side, period):
 
 
 def output_sides(side):
-    """The pull-up pfets of the cell, by the output each one drives."""
+    """The pull-up pfets of the cell, every finger of each, by the output each one drives."""
     found = {}
     for device in side.netlist.devices:
         if "pfet" not in device[1]:
@@ -421,7 +421,7 @@ def split(wave, side, period):
     """ECRL loss per cycle by its cause, from the dissipation of each transistor in each interval."""
     quarter = period / 4
     pullups = output_sides(side)
-    if len(pullups) != 2 or set(pullups.values()) != {"y", "y_n"}:
+    if set(pullups.values()) != {"y", "y_n"}:
         raise ChainError(f"{side.netlist.path.name}: no pull-up pfet for each output")
     found = {"residual": 0.0, "crowbar": 0.0, "turn_on": 0.0, "recovery": 0.0}
     for cycle in range(WINDOW):

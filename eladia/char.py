@@ -60,8 +60,10 @@ SEED     = 1
 TIMEOUT  = 1800     # s, for one ngspice session
 OPTIONS  = "klu method=gear chgtol=1e-16"
 FINE     = "reltol=1e-3 trtol=0.15 gmin=1e-12"    # as signoff simulates delays again
-# At the usual gmin its own currents outweigh the leakage of these devices
-LEAKY    = "reltol=1e-3 trtol=1 gmin=1e-15"
+# At the usual gmin its own currents outweigh the leakage of these devices,
+# and at the usual abstol of 1 pA the sum over the sources of el_ecrl_nand2_1
+# read -9.8 pW in place of 8.4 pW
+LEAKY    = "reltol=1e-3 trtol=1 gmin=1e-15 abstol=1e-16"
 MAX_STEP = 1e-9
 
 

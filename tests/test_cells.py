@@ -44,12 +44,19 @@ def test_only_the_converter_has_a_static_input():
     assert {cell.name: cell.statics for cell in cells.CELLS if cell.statics} == {"el_cmos2ad_1": ("A",)}
 
 
-def test_devices_are_the_two_kit_devices_at_starting_size():
+def test_devices_are_the_two_kit_devices_in_whole_fingers():
     for cell in cells.CELLS:
         for device in cell.devices:
             assert device.model in ("nfet_01v8", "pfet_01v8_hvt")
             assert device.length == 0.15
-            assert device.width in (0.42, 0.84)
+            assert device.width in (0.42, 0.84, 1.26)
+
+
+def test_sized_cells_carry_the_widths_of_the_sizing_study():
+    widths = {cell.name: {device.name: device.width for device in cell.devices} for cell in cells.CELLS}
+    assert widths["el_ecrl_buf_1"] == {"MP1": 1.26, "MP2": 1.26, "MN1": 0.42, "MN2": 0.42}
+    assert widths["el_ecrl_nand2_1"] == {"MP1": 0.42, "MP2": 0.42, "MN1": 0.84, "MN2": 0.84,
+                                         "MN3": 0.84, "MN4": 0.84}
 
 
 def conducts(devices, start, end, levels):

@@ -10,6 +10,12 @@ import pytest
 from eladia import cells
 from eladia.layout import ecrl
 
+
+def least(name):
+    """The cell with every device one finger wide, which the plans of the first layouts draw."""
+    cell = cells.cell(name)
+    return cells.resized(cell, {device.name: cells.WIDTH for device in cell.devices})
+
 DRAWN  = sorted(ecrl.PLANS)
 SITE   = 460              # nm
 LAYERS = (ecrl.DIFF, ecrl.POLY, ecrl.LICON1, ecrl.LI1, ecrl.MCON, ecrl.MET1, ecrl.BOUNDARY)
@@ -74,7 +80,7 @@ def test_two_draws_agree(name, tmp_path):
 
 
 def test_diffusion_near_the_side_is_refused():
-    cell = cells.cell("el_ecrl_buf_1")
+    cell = least("el_ecrl_buf_1")
     shifted = tuple(dataclasses.replace(item, x=item.x - 0.05) for item in ecrl.BUF_1.nfets)
     broken = dataclasses.replace(ecrl.BUF_1, nfets=shifted)
     with pytest.raises(ecrl.DrawError, match="65/20"):
@@ -82,7 +88,7 @@ def test_diffusion_near_the_side_is_refused():
 
 
 def test_swapped_pull_ups_are_refused():
-    cell = cells.cell("el_ecrl_buf_1")
+    cell = least("el_ecrl_buf_1")
     y_n, mp2, pc, mp1, y = ecrl.BUF_1.pfets
     swapped = (y_n, mp1, pc, mp2, y)
     broken = dataclasses.replace(ecrl.BUF_1, pfets=tuple(
@@ -92,7 +98,7 @@ def test_swapped_pull_ups_are_refused():
 
 
 def test_li1_short_is_refused():
-    cell = cells.cell("el_ecrl_buf_1")
+    cell = least("el_ecrl_buf_1")
     bridge = ("Y", 0.17, 0.30, 1.39, 0.47)
     broken = dataclasses.replace(ecrl.BUF_1, li1=ecrl.BUF_1.li1 + (bridge,))
     with pytest.raises(ecrl.DrawError, match="shorts"):

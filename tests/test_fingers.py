@@ -13,7 +13,13 @@ from eladia.layout import ecrl, finish
 
 from test_route import pin_tracks, read_lef, route, verdict
 
-BUFFER = cells.cell("el_ecrl_buf_1")
+def least(name):
+    """The cell with every device one finger wide."""
+    cell = cells.cell(name)
+    return cells.resized(cell, {device.name: cells.WIDTH for device in cell.devices})
+
+
+BUFFER = least("el_ecrl_buf_1")
 
 
 def variant(pull_up, evaluation):
@@ -24,11 +30,11 @@ WIDE_TREE = variant(0.42, 0.84)
 
 
 def pulled_up(name, width=0.84):
-    return cells.resized(cells.cell(name), {"MP1": width, "MP2": width})
+    return cells.resized(least(name), {"MP1": width, "MP2": width})
 
 
 def nand2_tree(width):
-    nand2 = cells.cell("el_ecrl_nand2_1")
+    nand2 = least("el_ecrl_nand2_1")
     return cells.resized(nand2, {device.name: width for device in nand2.devices if device.model == cells.NFET})
 
 
@@ -59,9 +65,16 @@ def test_width_of_no_finger_count_is_refused(width):
         ecrl.fingers(dataclasses.replace(BUFFER.devices[0], width=width))
 
 
-def test_table_widths_keep_the_committed_plans():
+def test_least_widths_keep_the_first_plans():
     for name in cells.LAID_OUT:
-        assert ecrl.plan_of(cells.cell(name)) is ecrl.PLANS[name]
+        assert ecrl.plan_of(least(name)) is ecrl.PLANS[name]
+
+
+def test_table_widths_take_the_plans_of_the_sizing_study():
+    found = {name: ecrl.plan_of(cells.cell(name)) for name in cells.LAID_OUT}
+    assert found.pop("el_ecrl_buf_1") is ecrl.BUF_1_P3
+    assert found.pop("el_ecrl_nand2_1") is ecrl.NAND2_1_N2
+    assert all(plan is ecrl.PLANS[name] for name, plan in found.items())
 
 
 @pytest.mark.parametrize("key", sorted(VARIANTS))

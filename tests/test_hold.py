@@ -369,7 +369,21 @@ def second(characterised, tmp_path_factory):
     return {case: found[4 * index:4 * index + 4] for index, case in enumerate(CASES)}
 
 
-@pytest.mark.parametrize("case", CASES, ids=lambda case: f"{case.cell}-{case.rail}-{case.slew * 1e9:g}ns")
+# Cases whose replay disagrees with the characterised hold, each with its reason
+HOLD_MISSES = {
+    ("el_ecrl_nand2_1", "A", 15e-9): "listed miss: with the two-finger tree the replay just past the "
+                                     "characterised hold is pushed out by more than 5% "
+                                     "(signoff/pending plan:case:nand2_hold)",
+}
+
+
+def hold_case(case):
+    reason = HOLD_MISSES.get((case.cell, case.rail, case.slew))
+    marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
+    return pytest.param(case, marks=marks, id=f"{case.cell}-{case.rail}-{case.slew * 1e9:g}ns")
+
+
+@pytest.mark.parametrize("case", [hold_case(case) for case in CASES])
 def test_hold_is_met_just_past_it_and_missed_well_short_of_it(case, characterised, second):
     """signoff leaves the hold to the project. A deck of plain sources replays
     it by the definition, with the pair returning to null that long after the

@@ -207,7 +207,9 @@ def test_a_cell_later_in_the_deck_draws_as_signoff_does(signoff_samples, tmp_pat
     # where signoff read 0.8989, since its devices took the draws of the
     # buffer bench that signoff's deck holds ahead of it.
     (tmp_path / "extracted").symlink_to(EXTRACTED)
-    assert abs(signoff_samples[NAND][1]["swing"] - signoff_samples[NAND][2]["swing"]) > 10 * AGREE
+    # The seeds must lie farther apart than twice the agreement, so that the
+    # run can agree with seed 2 and not with seed 1
+    assert abs(signoff_samples[NAND][1]["swing"] - signoff_samples[NAND][2]["swing"]) > 2 * AGREE
     _, found = mc.run(NAND, "tt", 1, first_seed=2, build=tmp_path, workers=1)
     agree(NAND, found, signoff_samples)
 

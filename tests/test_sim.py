@@ -16,9 +16,9 @@ from test_energy import pwl, rail
 EXTRACTED = ROOT / "build" / "extracted"
 BUFFER    = "el_ecrl_buf_1"
 
-# signoff sim signoff/eladia.toml eval --corner tt_025C_1v80
-SIGNOFF_SWING  = 0.9493
-SIGNOFF_MARGIN = 0.9981
+# signoff run signoff/eladia.toml, spec/values.csv at tt_025C_1v80
+SIGNOFF_SWING  = 0.9757
+SIGNOFF_MARGIN = 0.9984
 
 
 def near(expected, share):

@@ -75,10 +75,10 @@ def test_a_cell_without_the_role_stops():
                       cells.cell("el_ecrl_nand2_1"), {"pullup": 0.84})
 
 
-def test_the_extracted_buffer_has_two_of_each_role():
+def test_the_extracted_buffer_has_two_evaluation_nfets_and_six_pullup_fingers():
     text = (EXTRACTED / "el_ecrl_buf_1.spice").read_text()
     assigned = sorted(sizing.roles(text, cells.cell("el_ecrl_buf_1")).values())
-    assert assigned == ["evaluation", "evaluation", "pullup", "pullup"]
+    assert assigned == ["evaluation"] * 2 + ["pullup"] * 6
 
 
 # ----------------------------------------------------------------------

@@ -28,10 +28,10 @@ module el_ecrl_buf_1 (A, A_N, PC, Y, Y_N
     assign Y_N = PC & ~state;
 
     specify
-        (PC => Y)   = (2.565, 1.103);
-        (PC => Y_N) = (2.642, 1.146);
-        $setuphold(posedge PC, A, -0.004918, 1.956);
-        $setuphold(posedge PC, A_N, -0.004918, 1.779);
+        (PC => Y)   = (2.026, 0.6451);
+        (PC => Y_N) = (2.127, 0.7045);
+        $setuphold(posedge PC, A, 0.1326, 3.866);
+        $setuphold(posedge PC, A_N, 0.134, 3.741);
     endspecify
 
 endmodule

@@ -29,12 +29,12 @@ module el_ecrl_nand2_1 (A, A_N, B, B_N, PC, Y, Y_N
     assign Y_N = PC & ~state;
 
     specify
-        (PC => Y)   = (2.975, 1.751);
-        (PC => Y_N) = (2.772, 1.246);
-        $setuphold(posedge PC, A, 0.03586, 1.958);
-        $setuphold(posedge PC, A_N, 0.03586, 2.029);
-        $setuphold(posedge PC, B, 0.02908, 1.839);
-        $setuphold(posedge PC, B_N, 0.02908, 2.135);
+        (PC => Y)   = (3.406, 2.772);
+        (PC => Y_N) = (3.08, 1.603);
+        $setuphold(posedge PC, A, -0.005846, 1.063);
+        $setuphold(posedge PC, A_N, -0.005846, 0.9771);
+        $setuphold(posedge PC, B, -0.004084, 1.104);
+        $setuphold(posedge PC, B_N, -0.004084, 1.22);
     endspecify
 
 endmodule
