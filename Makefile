@@ -9,7 +9,7 @@ CONFIG  := signoff/eladia.toml
 
 export PYTHONHASHSEED := 0
 
-.PHONY: library install cells models views test pytest signoff corners clean
+.PHONY: library install cells models block views test pytest signoff corners clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -18,7 +18,10 @@ export PYTHONHASHSEED := 0
 CORNERS := tt_025C_1v80,ss_100C_1v60
 TYPICAL := tt_025C_1v80
 
-library: models
+# The routed test netlist stands for the adder until its generator lands
+BLOCK   := tests/cases/compare2.v
+
+library: models block
 
 install: $(VENV)/installed
 
@@ -35,6 +38,11 @@ models: cells
 	awk -v s=$$start -v e=$$(date +%s) 'BEGIN { printf "== %-10s %6.1f min\n", "char", (e - s) / 60 }'; \
 	exit $$status
 	$(BIN)/python -m eladia.verilog --lib build/lib/eladia__$(TYPICAL).lib --out build/views
+
+block: install
+	@start=$$(date +%s); $(BIN)/eladia block --netlist $(BLOCK); status=$$?; \
+	awk -v s=$$start -v e=$$(date +%s) 'BEGIN { printf "== %-10s %6.1f min\n", "block", (e - s) / 60 }'; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Views for a commit

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, build, cells, chain, char, liberty, mc, netlist, sim
+from . import bench, block, build, cells, chain, char, liberty, mc, netlist, sim
 
 
 def command_build(args):
@@ -48,8 +48,8 @@ def command_mc(args):
     print(f"eladia mc: wrote {mc.write(result, build_dir)}")
 
 
-def not_built(args):
-    raise build.BuildError(f"eladia {args.command} is not built yet; signoff/pending lists it")
+def command_block(args):
+    block.main(args.netlist)
 
 
 def parser():
@@ -97,7 +97,9 @@ def parser():
                         help="build folder with extracted/ (default: build/ of the repository)")
     sample.set_defaults(run=command_mc)
 
-    commands.add_parser("block").set_defaults(run=not_built)
+    route = commands.add_parser("block", help="place and route the adder, or a netlist, into build/block")
+    route.add_argument("--netlist", help="structural Verilog of eladia and kit cells to route in place of the adder")
+    route.set_defaults(run=command_block)
     return top
 
 
@@ -106,7 +108,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (build.BuildError, cells.UnknownCell, netlist.NetlistError, char.CharError, liberty.FiguresError,
-            bench.BenchError, sim.SimError, chain.ChainError, mc.McError) as error:
+            bench.BenchError, sim.SimError, chain.ChainError, mc.McError, block.BlockError) as error:
         message = error.args[0] if isinstance(error, KeyError) else str(error)
         print(f"eladia: {message}", file=sys.stderr)
         return 2

@@ -8,7 +8,7 @@ The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngsp
 
 | Command | What it does |
 |---|---|
-| `make library` | installs the package and its pinned dependencies into build/venv, builds every laid-out cell, characterises it at tt_025C_1v80 and ss_100C_1v60 and writes its Verilog model, all into build/ |
+| `make library` | installs the package and its pinned dependencies into build/venv, builds every laid-out cell, characterises it at tt_025C_1v80 and ss_100C_1v60, writes its Verilog model and routes the test block tests/cases/compare2.v, all into build/ |
 | `make test` | runs the project's pytest suite, then `signoff run signoff/eladia.toml` |
 
 `make views` copies the built views into cells/ and the Liberty files into lib/ for a commit. CI never runs it, so signoff compares the committed views with the ones CI has just built.
@@ -29,7 +29,7 @@ The package installs one command, `eladia`.
 | `eladia sim CELL --corner C[,C]` | runs the eval bench of one laid-out cell at each named corner in one ngspice session and prints its swing, margin, correct and energy per PC cycle with toggling and constant data (eladia eval bench, section 5) |
 | `eladia sim CELL --chain --corner C` | measures the energy per cycle of the cell as a stage in a chain beside its nearest hd cell in the same ngspice run, at 1, 10 and 50 MHz (eladia energy per cycle beside the kit) |
 | `eladia mc CELL --runs N --corner C [--first-seed S] [--global]` | runs the eval bench of one laid-out cell over N mismatch samples, seeds S to S+N-1 in the corner's tt_mm or ss_mm section as signoff draws them, prints the correct-evaluation rate, the mean, sigma and mean minus 4 sigma of the swing and the margin and every failing sample, and writes them to build/mc/CELL_CORNER.json. `--global` draws the kit's global process spread around tt instead (eladia sizing, section 1) |
-| `eladia block` | not built yet, listed in signoff/pending |
+| `eladia block [--netlist FILE]` | checks the netlist, places and routes it with OpenROAD-flow-scripts into build/block/NAME/, checks that no PC or dual-rail net passes through an added cell, and prints the cells by master, die, utilisation, wire of each PC net, worst setup and hold slack of each clock and the router's DRC count (doc/block.rst). Without `--netlist` it routes the adder of eladia.adder, which has not landed yet. The test netlist took 1.8 min on 2 threads |
 
 ## 4. Packages
 
@@ -44,6 +44,7 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 | doc/eval.rst | eval bench, swing, margin and correct figures of the specification |
 | doc/energy.rst | energy per cycle in a chain beside the nearest hd cells, and the split of the ECRL loss |
 | doc/sizing.rst | eladia mc, its population and statistics, and the correct-evaluation rates over 200 samples |
+| doc/block.rst | the block flow, its constraints, its handling of PC and dual-rail nets, the floorplan and the results of a run |
 | doc/design_review.rst | the project's design review table |
 
 ## 6. CI time
