@@ -115,7 +115,7 @@ A PC net is a supply of the adiabatic gates, and a buffer in it would break char
    * - SKIP_REPAIR_TIE_FANOUT = 1
      - leaves tie cells as the netlist has them
 
-tests/test_block.py routes tests/cases/compare2.v once and fails if any instance of the input is missing or has another master, if any watched pin sits on another net, or if any added cell has a pin on a watched net.
+tests/test_block.py routes a copy of tests/cases/compare2.v once, into build/block/suite_compare2/, and fails if any instance of the input is missing or has another master, if any watched pin sits on another net, or if any added cell has a pin on a watched net.
 
 1.4 Floorplan
 -------------

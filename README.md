@@ -56,8 +56,11 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 | Install | 3 | 1.3 | 3 | 1.0 |
 | Build five cells | 6 | 0.2 | 15 | 0.2 |
 | Characterise two corners | 4 | 6.6 | 12 | 12.1 |
+| Block | 5 | not run | 10 | 1.8 |
 | Own tests | 2 | 10.0 | 4 | 10.2 |
 | signoff run | 20 | 0.5 | 45 | 1.0 |
 | Total | 40 | 18.5 | 89 | 24.6 |
 
 Characterisation and the own tests run over their budgets on both, and signoff/pending lists both.
+
+The block row is from .ci/run on a fresh clone of the commit that added eladia block, with an empty HOME and pinned by taskset to two cores. `make library` printed 1.8 min for the block, which routes tests/cases/compare2.v. In the same run the install took 1.1 min, characterisation 11.3 min, the own tests 15.3 min, signoff 3.3 min and the whole run 33.1 min, and signoff ended SIGNOFF OPEN. The block was not timed on 8 cores.
