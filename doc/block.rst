@@ -304,7 +304,7 @@ A PC net is a supply of the adiabatic gates, and a buffer in it would break char
    * - Setting
      - Effect
    * - PRE_FLOORPLAN_TCL = block/floorplan.tcl
-     - marks every instance of the netlist dont_touch, so no repair resizes, swaps or removes one
+     - marks every eladia instance of the netlist dont_touch, so no repair resizes, swaps or removes one. The kit's cells stay free, because clock-tree synthesis reconnects the clock pins of the flip-flops to its buffers
    * - PRE_PDN_TCL and POST_PDN_TCL = block/pdn.tcl
      - lifts the instance mark for the power grid step and restores it, since global_connect skips a dont_touch instance and would leave its supply pins open
    * - PRE_GLOBAL_PLACE_TCL, PRE_RESIZE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL = block/dont_touch.tcl

@@ -57,7 +57,7 @@ Each toggling figure is compared in the same run with the energy over the cell's
 3. Results at tt_025C_1v80
 ==========================
 
-The figures below are in fJ per cycle. They were made by ``eladia sim CELL --chain --corner tt`` for each cell on the extracted netlists of ``make library`` at the revision that adds this document. The ratio is the eladia toggling figure over the kit's.
+The figures below are in fJ per cycle, for the cells at the sizes of the sizing study (eladia sizing, section 3.3). They were made by ``eladia sim CELL --chain --corner tt`` for each cell on the extracted netlists of ``make library`` at the revision that carries those sizes. The ratio is the eladia toggling figure over the kit's. Every driver and fan-out stage is the sized el_ecrl_buf_1.
 
 .. list-table::
    :header-rows: 1
@@ -73,136 +73,136 @@ The figures below are in fJ per cycle. They were made by ``eladia sim CELL --cha
    * - el_ecrl_buf_1
      - buf_1
      - 1
+     - 18.70
+     - 0.38
      - 16.10
-     - 0.28
-     - 16.09
      - 0.009
-     - 1.000
+     - 1.162
    * - el_ecrl_buf_1
      - buf_1
      - 10
-     - 17.66
+     - 25.92
+     - 0.54
+     - 16.09
+     - 0.001
+     - 1.610
+   * - el_ecrl_buf_1
+     - buf_1
+     - 50
+     - 24.49
+     - 0.73
+     - 16.09
+     - 0.000
+     - 1.522
+   * - el_ecrl_nand2_1
+     - nand2_1
+     - 1
+     - 17.80
+     - 0.19
+     - 11.90
+     - 0.003
+     - 1.496
+   * - el_ecrl_nand2_1
+     - nand2_1
+     - 10
+     - 18.40
+     - 0.34
+     - 11.82
+     - 0.000
+     - 1.557
+   * - el_ecrl_nand2_1
+     - nand2_1
+     - 50
+     - 14.97
+     - 0.55
+     - 11.78
+     - 0.000
+     - 1.271
+   * - el_ecrl_xor2_1
+     - xor2_1
+     - 1
+     - 6.95
+     - 0.96
+     - 21.08
+     - 0.013
+     - 0.330
+   * - el_ecrl_xor2_1
+     - xor2_1
+     - 10
+     - 8.09
+     - 0.93
+     - 21.03
+     - 0.001
+     - 0.384
+   * - el_ecrl_xor2_1
+     - xor2_1
+     - 50
+     - 8.43
+     - 1.06
+     - 21.05
+     - 0.000
+     - 0.400
+   * - el_cmos2ad_1
+     - buf_1
+     - 1
+     - 13.67
+     - 0.28
+     - 16.10
+     - 0.009
+     - 0.849
+   * - el_cmos2ad_1
+     - buf_1
+     - 10
+     - 13.37
      - 0.40
      - 16.09
      - 0.001
-     - 1.097
-   * - el_ecrl_buf_1
+     - 0.831
+   * - el_cmos2ad_1
      - buf_1
      - 50
-     - 13.72
-     - 0.58
-     - 16.09
-     - 0.000
-     - 0.853
-   * - el_ecrl_nand2_1
-     - nand2_1
-     - 1
-     - 18.67
-     - 0.28
-     - 11.90
-     - 0.003
-     - 1.569
-   * - el_ecrl_nand2_1
-     - nand2_1
-     - 10
-     - 18.52
-     - 0.41
-     - 11.82
-     - 0.000
-     - 1.567
-   * - el_ecrl_nand2_1
-     - nand2_1
-     - 50
-     - 13.19
+     - 12.16
      - 0.59
-     - 11.81
-     - 0.000
-     - 1.117
-   * - el_ecrl_xor2_1
-     - xor2_1
-     - 1
-     - 6.40
-     - 0.93
-     - 21.07
-     - 0.013
-     - 0.304
-   * - el_ecrl_xor2_1
-     - xor2_1
-     - 10
-     - 7.44
-     - 0.90
-     - 21.03
-     - 0.001
-     - 0.354
-   * - el_ecrl_xor2_1
-     - xor2_1
-     - 50
-     - 8.52
-     - 1.01
-     - 21.05
-     - 0.000
-     - 0.405
-   * - el_cmos2ad_1
-     - buf_1
-     - 1
-     - 14.38
-     - 0.28
-     - 16.11
-     - 0.009
-     - 0.893
-   * - el_cmos2ad_1
-     - buf_1
-     - 10
-     - 13.85
-     - 0.39
-     - 16.09
-     - 0.001
-     - 0.861
-   * - el_cmos2ad_1
-     - buf_1
-     - 50
-     - 12.41
-     - 0.58
      - 16.09
      - 0.000
-     - 0.771
+     - 0.755
    * - el_ad2cmos_1
      - buf_1
      - 1
-     - 32.27
+     - 31.26
      - 0.021
      - 16.09
      - 0.009
-     - 2.006
+     - 1.943
    * - el_ad2cmos_1
      - buf_1
      - 10
-     - 22.84
-     - 0.002
+     - 22.69
+     - 0.001
      - 16.08
      - 0.001
-     - 1.420
+     - 1.411
    * - el_ad2cmos_1
      - buf_1
      - 50
-     - 22.63
+     - 22.67
      - 0.001
      - 16.09
      - 0.000
-     - 1.406
+     - 1.409
 
 el_ecrl_xor2_1 and el_cmos2ad_1 draw less than their hd cells at every rate. The other three do not, and each of them is a miss of the library's purpose.
 
-* el_ecrl_buf_1 draws as much as sky130_fd_sc_hd__buf_1 at 1 MHz and 10% more at 10 MHz. The crowbar current of section 4 is 77% of its loss.
-* el_ecrl_nand2_1 draws 1.57 times sky130_fd_sc_hd__nand2_1 at 1 and 10 MHz, for the same cause. The kit's nand2_1 costs less than its buf_1, which has two stages.
-* el_ad2cmos_1 draws 1.4 to 2.0 times sky130_fd_sc_hd__buf_1 from VPWR. Its NOR latch conducts from VPWR to VGND while its inputs ramp through the middle of the supply, so the loss grows with the ramp time.
+* el_ecrl_buf_1 draws 1.16 to 1.61 times sky130_fd_sc_hd__buf_1. At the least widths it drew 16.10 fJ, 17.66 fJ and 13.72 fJ, a ratio of 1.000 at 1 MHz and 1.097 at 10 MHz. The three-finger pull-ups that its swing spread needs add to the crowbar of section 4.
+* el_ecrl_nand2_1 draws 1.27 to 1.56 times sky130_fd_sc_hd__nand2_1, for the same cause. The kit's nand2_1 costs less than its buf_1, which has two stages.
+* el_ad2cmos_1 draws 1.4 to 1.9 times sky130_fd_sc_hd__buf_1 from VPWR. Its NOR latch conducts from VPWR to VGND while its inputs ramp through the middle of the supply, so the loss grows with the ramp time.
 
 Each miss stands in signoff/pending as a row plan:energy:CELL.
 
 4. Split of the ECRL loss at 10 MHz
 ===================================
 
-The loss of each ECRL gate with toggling data is split below by the dissipation of each transistor in each interval of its PC, in fJ per cycle. The residual is all dissipation in the wait interval, when the input pair evaluates and empties the residual of the output that must fall. The turn-on step is the dissipation of the pull-up pfet of the output that ends high, through evaluate and hold. The crowbar is that of every other transistor in the same intervals, mostly the pull-up pfet of the output that ends low, which conducts from PC into the output that its nfet holds at VGND. The recovery is all dissipation in the fall.
+The loss of each ECRL gate at its sized widths with toggling data is split below by the dissipation of each transistor in each interval of its PC, in fJ per cycle, from the chain bench at tt_025C_1v80 and 10 MHz. At the least widths el_ecrl_buf_1 split into 0.67 fJ residual, 3.08 fJ turn-on step, 13.61 fJ crowbar and 0.19 fJ recovery. The residual is all dissipation in the wait interval, when the input pair evaluates and empties the residual of the output that must fall. The turn-on step is the dissipation of the pull-up pfet of the output that ends high, through evaluate and hold. The crowbar is that of every other transistor in the same intervals, mostly the pull-up pfet of the output that ends low, which conducts from PC into the output that its nfet holds at VGND. The recovery is all dissipation in the fall.
 
 .. list-table::
    :header-rows: 1
@@ -213,27 +213,27 @@ The loss of each ECRL gate with toggling data is split below by the dissipation 
      - Crowbar
      - Recovery
    * - el_ecrl_buf_1
-     - 0.67
-     - 3.08
-     - 13.61
-     - 0.19
+     - 0.70
+     - 4.03
+     - 20.86
+     - 0.37
    * - el_ecrl_nand2_1
-     - 0.73
-     - 3.23
-     - 14.22
+     - 0.86
+     - 3.71
+     - 13.55
      - 0.20
    * - el_ecrl_xor2_1
-     - 1.25
-     - 3.51
-     - 1.45
-     - 0.22
+     - 1.15
+     - 3.64
+     - 2.21
+     - 0.19
 
-The crowbar comes from the output that ends high. That output was the low output of the previous cycle, and it enters evaluation below VGND, as section 5 gives. It is the gate of the other pull-up, which therefore turns on before the pull-up that should, while the nfet of the other output holds it low. The pfets' n-well is tied to VPWR, so with PC at a few hundred millivolts their sources are reverse-biased to the well and their threshold is raised. The output that ends high leaves its dip only when PC reaches 0.70 V to 0.84 V in el_ecrl_buf_1 and el_ecrl_nand2_1, and the crowbar flows until then. In el_ecrl_xor2_1 the output that ends high has crept back to -0.09 V to -0.17 V by the start of evaluation, through the inner nodes of its two-high stacks, and its crowbar is a tenth of the others'.
+The crowbar comes from the output that ends high. That output was the low output of the previous cycle, and it enters evaluation below VGND, as section 5 gives. It is the gate of the other pull-up, which therefore turns on before the pull-up that should, while the nfet of the other output holds it low. The pfets' n-well is tied to VPWR, so with PC at a few hundred millivolts their sources are reverse-biased to the well and their threshold is raised. At the least widths the output that ends high left its dip only when PC reached 0.70 V to 0.84 V in el_ecrl_buf_1 and el_ecrl_nand2_1, and the crowbar flows until then. In el_ecrl_xor2_1 the output that ends high has crept back to -0.09 V to -0.17 V by the start of evaluation, through the inner nodes of its two-high stacks, and its crowbar is a sixth of that of el_ecrl_nand2_1 or less.
 
 5. Low output below VGND
 ========================
 
-The low output of an ECRL gate floats once the pair returns to null. It is pulled below VGND in two steps, measured in the chain bench at 10 MHz and listed below in V.
+The low output of an ECRL gate floats once the pair returns to null. It is pulled below VGND in two steps, measured in the chain bench at 10 MHz with every cell at its least widths and listed below in V.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ The circuit review also found that the latch nfets of a PFAL gate fight its tree
 6. Figures of the plan review
 =============================
 
-A second simulation of the plan review gave 6.4 fJ for el_ecrl_buf_1 in a 12-stage chain at 10 MHz with no added load, 3.8 fJ of it crowbar, 1.9 fJ turn-on step and 0.4 fJ residual, 8.6 fJ at 1 MHz, and 12.3 fJ for an extracted sky130_fd_sc_hd__buf_1 chain. The bench of section 1 reads 17.66 fJ, 16.10 fJ and 16.09 fJ. A separate probe ran 12-stage chains of the extracted cell at tt to find why. Its decks were written for the probe and are not part of the repository. It found the causes listed below.
+A second simulation of the plan review gave 6.4 fJ for el_ecrl_buf_1 in a 12-stage chain at 10 MHz with no added load, 3.8 fJ of it crowbar, 1.9 fJ turn-on step and 0.4 fJ residual, 8.6 fJ at 1 MHz, and 12.3 fJ for an extracted sky130_fd_sc_hd__buf_1 chain. The bench of section 1 read 17.66 fJ, 16.10 fJ and 16.09 fJ with el_ecrl_buf_1 at its least widths, four sites with every device at 0.42 um. A separate probe ran 12-stage chains of that extracted cell at tt to find why. Its decks were written for the probe and are not part of the repository. It found the causes listed below.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ A second simulation of the plan review gave 6.4 fJ for el_ecrl_buf_1 in a 12-sta
 
 The probe's hd buf_1 chain read 12.41 fJ, within 1% of the review's 12.3 fJ. The settled stage with a fan-out of one reads 8.96 fJ, with a split of 0.59 fJ residual, 2.06 fJ turn-on step and 6.11 fJ crowbar, and 9.71 fJ at 1 MHz. Its turn-on step and residual are near the review's, and its crowbar is 1.6 times the review's. The review's setup is not known here, so this part of the difference is not explained. In the probe, both outputs reset to VGND before evaluation cut the crowbar of the settled stage to 0.06 fJ and its figure to 2.14 fJ, which is where the sizing study and the cell design must look.
 
-The bench keeps the plan's definition, the third stage after the source. It reads 17.66 fJ where a settled chain reads about 14.9 fJ, so the figure of el_ecrl_buf_1 is about 20% above what a deep pipeline would see. The kit side has the same two drivers before its cell.
+The bench keeps the plan's definition, the third stage after the source. At the least widths it read 17.66 fJ where a settled chain reads about 14.9 fJ, so the figure of el_ecrl_buf_1 is about 20% above what a deep pipeline would see. The kit side has the same two drivers before its cell.
 
 7. Tests
 ========

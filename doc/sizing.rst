@@ -748,3 +748,120 @@ The points chosen by the rule of section 3.1 are listed below.
 ================================
 
 The specification allows nfets of 0.36 um under areaid.standardc. The kit's combined library, which signoff, eladia char and eladia mc load, bins sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at L = 0.15 um to 0.18 um from W = 0.42 um upwards, six bins each. Below 0.42 um it has no bin, and ngspice stops with "could not find a valid modelname" at W = 0.36, 0.361, 0.37 and 0.39 um. The per-corner model cards of libs.ref/sky130_fd_pr do bin 0.36 um to 0.42 um, but they hold no mismatch sections, so neither the CI corners nor the mismatch samples can run a 0.36 um device. The study therefore starts at 0.42 um, the width the generator draws.
+
+5. Sizes in the library
+=======================
+
+The cell table carries the sizes of section 3.3. el_ecrl_buf_1 has MP1 and MP2 at 1.26 um in three fingers each on eight sites, and el_ecrl_nand2_1 has MN1 to MN4 at 0.84 um in two fingers each on ten sites (eladia cell layout, sections 5 and 6). The other cells keep 0.42 um. Every drawn and model check of signoff passes on them at both corners except the setup of A of el_ecrl_buf_1 at the 7 ns slews, which signoff/pending lists with its figures.
+
+Each cell was run again at its size, after ``make library``, by ``eladia mc CELL --runs 200 --corner C`` for C of tt and ss. The gates of the eval bench then have the sized el_ecrl_buf_1 as their fan-out. Every run gave 200 correct samples of 200, and the spread is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Rate
+     - Swing mean
+     - Swing sigma
+     - Swing mean-4sigma
+     - Margin mean
+     - Margin sigma
+     - Margin mean-4sigma
+   * - el_ecrl_buf_1
+     - tt_025C_1v80
+     - 1.000
+     - 0.9724
+     - 0.0123
+     - 0.9231
+     - 0.9984
+     - 0.0002
+     - 0.9977
+   * - el_ecrl_buf_1
+     - ss_100C_1v60
+     - 1.000
+     - 0.9414
+     - 0.0075
+     - 0.9114
+     - 0.9984
+     - 0.0001
+     - 0.9981
+   * - el_ecrl_nand2_1
+     - tt_025C_1v80
+     - 1.000
+     - 0.9884
+     - 0.0052
+     - 0.9677
+     - 0.9977
+     - 0.0001
+     - 0.9972
+   * - el_ecrl_nand2_1
+     - ss_100C_1v60
+     - 1.000
+     - 0.9516
+     - 0.0062
+     - 0.9267
+     - 0.9964
+     - 0.0003
+     - 0.9950
+   * - el_ecrl_xor2_1
+     - tt_025C_1v80
+     - 1.000
+     - 0.9665
+     - 0.0116
+     - 0.9201
+     - 0.9976
+     - 0.0001
+     - 0.9970
+   * - el_ecrl_xor2_1
+     - ss_100C_1v60
+     - 1.000
+     - 0.9362
+     - 0.0064
+     - 0.9104
+     - 0.9962
+     - 0.0003
+     - 0.9952
+   * - el_cmos2ad_1
+     - tt_025C_1v80
+     - 1.000
+     - 0.9982
+     - 0.0001
+     - 0.9977
+     - 0.9982
+     - 0.0001
+     - 0.9977
+   * - el_cmos2ad_1
+     - ss_100C_1v60
+     - 1.000
+     - 0.9973
+     - 0.0001
+     - 0.9968
+     - 0.9973
+     - 0.0001
+     - 0.9968
+   * - el_ad2cmos_1
+     - tt_025C_1v80
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+   * - el_ad2cmos_1
+     - ss_100C_1v60
+     - 1.000
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+     - no row
+
+Every swing floor meets 0.90 at both corners, the lowest being 0.9104 for el_ecrl_xor2_1 at ss_100C_1v60, whose fan-out is now the sized buffer. The drawn el_ecrl_buf_1 reads a floor of 0.9114 at ss_100C_1v60, against 0.9104 on its resized copy in section 3.2.
+
+The sizes cost energy. In the chain bench at 10 MHz el_ecrl_buf_1 draws 25.92 fJ per cycle, up from 17.66 fJ at the least widths, and the ratio to sky130_fd_sc_hd__buf_1 grows from 1.10 to 1.61 (eladia energy per cycle beside the kit, section 3).
+
+The resized copies of section 3.1 set every transistor of a role to the point's width. On the extraction of a fingered cell that would set each finger to the whole width, so a further sweep must start from the least-width layouts or divide the width among the fingers.
+
