@@ -19,7 +19,6 @@ CORNERS := tt_025C_1v80,ss_100C_1v60
 TYPICAL := tt_025C_1v80
 
 # The routed test netlist stands for the adder until its generator lands
-BLOCK   := tests/cases/compare2.v
 
 library: models block
 
@@ -40,7 +39,7 @@ models: cells
 	$(BIN)/python -m eladia.verilog --lib build/lib/eladia__$(TYPICAL).lib --out build/views
 
 block: install
-	@start=$$(date +%s); $(BIN)/eladia block --netlist $(BLOCK); status=$$?; \
+	@start=$$(date +%s); $(BIN)/eladia block; status=$$?; \
 	awk -v s=$$start -v e=$$(date +%s) 'BEGIN { printf "== %-10s %6.1f min\n", "block", (e - s) / 60 }'; \
 	exit $$status
 

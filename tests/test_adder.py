@@ -17,7 +17,7 @@ from eladia.build import ROOT
 CASES   = Path(__file__).parent / "cases"
 BENCH   = CASES / "adder_bench.v"
 VECTORS = CASES / "adder_vectors.txt"
-ROUTED  = ROOT / "build" / "block" / "adder" / "final.v"
+ROUTED  = ROOT / "build" / "block" / "adder" / "results" / "sky130hd" / "adder" / "base" / "6_final.v"
 
 VECTOR = re.compile(r"^([01]{4})_([01]{4})_([01])\s+//\s*(\d+)\s*\+\s*(\d+)\s*\+\s*(\d)\s*=\s*(\d+), chain (\d)$")
 
@@ -140,8 +140,8 @@ def generated(tmp_path):
 
 NETLISTS = [
     pytest.param(None, id="generated"),
-    pytest.param(ROUTED, id="routed", marks=[] if ROUTED.is_file() else pytest.mark.xfail(
-        strict=True, reason="listed miss: the routed netlist is step 5's flow")),
+    # make library routes the adder, so a missing routed netlist fails
+    pytest.param(ROUTED, id="routed"),
 ]
 
 
