@@ -241,7 +241,7 @@ The command runs the steps below in order and stops at the first that fails. Eac
      - Tool
      - What it does
    * - Netlist check
-     - eladia.adder.check, or the stand-in eladia.block.stand_in_check until the generator lands
+     - eladia.adder.check
      - refuses an unknown cell, a PC pin tied to anything but a pc port, and a dual-rail pair whose rails come from two phases or from no PC gate
    * - Cell GDS
      - Magic
@@ -342,15 +342,10 @@ The core holds two met4 and two met5 straps. Placement density is 0.40.
 6. Results
 ==========
 
-6.1 Test netlist
-----------------
+6.1 Adder
+---------
 
-tests/cases/compare2.v is a two-bit equality pipeline that holds every laid-out cell. Four el_cmos2ad_1 on pc0 take a[1:0] and b[1:0], two el_ecrl_xor2_1 on pc1 form the bit differences, an el_ecrl_nand2_1 on pc2 combines them, an el_ecrl_buf_1 on pc3 balances the path, and el_ad2cmos_1 feeds a sky130_fd_sc_hd__dfxtp_1 on clk, whose Q is the output eq. make library routes it until the adder generator lands.
-
-6.2 Summary of a run
---------------------
-
-The figures below were printed by ``build/venv/bin/eladia block --netlist tests/cases/compare2.v`` on the branch that added the flow, on 2 threads. The flow took 1.8 min and the whole command 1.8 min of wall time.
+The figures below were printed by ``build/venv/bin/eladia block`` on the commit that routes the adder in make library, on 2 threads, with el_ecrl_buf_1 and el_ecrl_nand2_1 at the sizes of the sizing study. The flow took 1.8 min of wall time. The cells of the routed block are listed below by master.
 
 .. list-table::
    :header-rows: 1
@@ -358,23 +353,25 @@ The figures below were printed by ``build/venv/bin/eladia block --netlist tests/
    * - Master
      - Count
    * - el_ad2cmos_1
-     - 1
+     - 5
    * - el_cmos2ad_1
-     - 4
+     - 9
    * - el_ecrl_buf_1
-     - 1
+     - 45
    * - el_ecrl_nand2_1
-     - 1
+     - 12
    * - el_ecrl_xor2_1
-     - 2
+     - 8
    * - sky130_fd_sc_hd__dfxtp_1
-     - 1
+     - 5
+   * - sky130_fd_sc_hd__clkbuf_1, clkbuf_4
+     - 1, 3
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 33
    * - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
-     - 33, 32, 29, 255
+     - 60, 58, 63, 145
 
-The block figures of the same run are given below. Utilisation is the area of every placed cell but the fillers over the core area.
+Clock-tree synthesis added the four clock buffers on clk alone. No cell was added on a PC or dual-rail net, which tests/test_block.py checks on the routed netlist of its own run. The block figures of the same run are given below. Utilisation is the area of every placed cell but the fillers over the core area.
 
 .. list-table::
    :header-rows: 1
@@ -384,13 +381,13 @@ The block figures of the same run are given below. Utilisation is the area of ev
    * - Die
      - 64.40 by 64.60 um
    * - Utilisation
-     - 4.5%
+     - 32.7%
    * - Violations after detailed routing
      - 0
    * - Unconstrained endpoints
-     - 1, out_reg/D
+     - 5, the D inputs of the five flip-flops
    * - Wire of pc0, pc1, pc2, pc3
-     - 49.8, 41.5, 34.2 and 29.3 um
+     - 206.5, 200.2, 143.9 and 130.6 um
 
 The worst slacks by clock of the same run are given below, from OpenSTA on the extracted parasitics at tt_025C_1v80.
 
@@ -401,24 +398,29 @@ The worst slacks by clock of the same run are given below, from OpenSTA on the e
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - pc0
-     - 12.386
-     - 12.500
+     - 12.388
+     - 12.478
    * - pc1
-     - 24.779
-     - 26.615
+     - 24.748
+     - 25.430
    * - pc2
-     - 24.803
-     - 27.054
+     - 24.711
+     - 25.398
    * - pc3
-     - 24.845
-     - 26.688
+     - 24.788
+     - 25.380
    * - clk
-     - 79.731
-     - 20.265
+     - 79.478
+     - 20.507
 
-The endpoint of clk is the output eq. The input D of the flip-flop is unconstrained, because el_ad2cmos_1 is modelled as a latch set by A and cleared by A_N through preset and clear arcs, and OpenSTA propagates no path through them. signoff/pending lists it.
+The D input of each flip-flop is unconstrained, because el_ad2cmos_1 is modelled as a latch set by A and cleared by A_N through preset and clear arcs, and OpenSTA propagates no path through them. signoff/pending lists it as plan:block:ad2cmos_timing. The function test of section 4 passes on the routed netlist 6_final.v.
+
+6.2 Second netlist
+------------------
+
+tests/cases/compare2.v is a two-bit equality pipeline that holds every laid-out cell. Four el_cmos2ad_1 on pc0 take a[1:0] and b[1:0], two el_ecrl_xor2_1 on pc1 form the bit differences, an el_ecrl_nand2_1 on pc2 combines them, an el_ecrl_buf_1 on pc3 balances the path, and el_ad2cmos_1 feeds a sky130_fd_sc_hd__dfxtp_1 on clk, whose Q is the output eq. tests/test_block.py routes it with ``eladia block --netlist`` into a folder of its own. On the branch that added the flow, with the cells at their least widths, it routed in 1.8 min with no violation after detailed routing and 4.5% utilisation.
 
 6.3 Sign-off
 ------------
 
-signoff/eladia.toml points its routed section at 6_final.odb and 6_final.gds of build/block/compare2/. In ``signoff run signoff/eladia.toml`` on this run the routed check passed DRC in Magic and KLayout, LVS with 88 devices matching, and the use of each of the five laid-out cells as now drawn. Its five other items fail because el_ecrl_nor2_1, el_ecrl_maj3_1, el_ecrl_buf_2, el_pfal_inv_1 and el_pfal_and2_1 have no layout yet, and signoff/pending lists them.
+signoff/eladia.toml points its routed section at 6_final.odb and 6_final.gds of build/block/adder/. In ``signoff run signoff/eladia.toml`` on the run of section 6.1 the routed check passed DRC in Magic and KLayout, LVS with 590 devices matching, and the use of each of the five laid-out cells as now drawn. Its five other items fail because el_ecrl_nor2_1, el_ecrl_maj3_1, el_ecrl_buf_2, el_pfal_inv_1 and el_pfal_and2_1 have no layout yet, and signoff/pending lists them.

@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells
+from . import adder, cells
 from .build import ROOT, magicrc
 
 DESIGN     = ROOT / "block"
@@ -22,9 +22,7 @@ PHASES     = ("pc0", "pc1", "pc2", "pc3")
 CLOCKS     = PHASES + ("clk",)
 ADDER      = "adder"
 
-PAIRS         = (("A", "A_N"), ("B", "B_N"))
-OUTPUTS       = ("Y", "Y_N")
-WATCHED_PINS  = ("PC", "Y", "Y_N", "A", "A_N", "B", "B_N")
+WATCHED_PINS = ("PC", "Y", "Y_N", "A", "A_N", "B", "B_N")
 
 
 class BlockError(Exception):
@@ -94,64 +92,6 @@ def parse(text):
     if not found.instances:
         raise BlockError("the netlist places no cell")
     return found
-
-
-# ----------------------------------------------------------------------
-# Stand-in netlist check
-# ----------------------------------------------------------------------
-
-def kit_cells():
-    lef = flow_home() / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd_merged.lef"
-    if not lef.is_file():
-        raise BlockError(f"{lef} is missing")
-    return set(re.findall(r"^MACRO\s+(\S+)", lef.read_text(), re.M))
-
-
-def stand_in_check(text, kit=None):
-    """The adder generator's netlist check until eladia.adder provides it."""
-    design = parse(text)
-    kit = kit_cells() if kit is None else kit
-    faults = []
-
-    drivers = {}
-    for name, (master, pins) in design.instances.items():
-        if master in cells.LAID_OUT:
-            cell = cells.cell(master)
-            unknown = sorted(set(pins) - set(cell.ports))
-            if unknown:
-                faults.append(f"{name}: {master} has no pin {', '.join(unknown)}")
-            if "PC" in cell.ports:
-                phase = pins.get("PC")
-                if phase not in PHASES or design.ports.get(phase) != "input":
-                    faults.append(f"{name}: PC is tied to {phase or 'nothing'}, not to a pc port")
-                for output in OUTPUTS:
-                    if output in pins:
-                        drivers[pins[output]] = phase
-        elif master not in kit:
-            faults.append(f"{name}: unknown cell {master}")
-
-    for name, (master, pins) in design.instances.items():
-        if not master.startswith("el_"):
-            continue
-        for true, false in PAIRS:
-            if true not in pins or false not in pins:
-                continue
-            phases = (drivers.get(pins[true]), drivers.get(pins[false]))
-            if phases[0] != phases[1]:
-                described = [phase or "no PC gate" for phase in phases]
-                faults.append(f"{name}: the pair {true}/{false} is split over {described[0]} and {described[1]}")
-    if faults:
-        raise BlockError("the netlist is refused:\n  " + "\n  ".join(faults))
-    return design
-
-
-def netlist_check():
-    """eladia.adder.check where the generator has landed, else the stand-in."""
-    try:
-        from . import adder
-    except ImportError:
-        return stand_in_check
-    return adder.check
 
 
 # ----------------------------------------------------------------------
@@ -382,11 +322,6 @@ def table(summary, name, minutes):
 # ----------------------------------------------------------------------
 
 def generate_adder(run):
-    try:
-        from . import adder
-    except ImportError:
-        raise BlockError("the adder generator eladia.adder is not in this tree; "
-                         "route a netlist of your own with eladia block --netlist FILE") from None
     netlist = run.parent / f"{ADDER}.v"
     run.parent.mkdir(parents=True, exist_ok=True)
     adder.write(netlist)
@@ -404,7 +339,7 @@ def main(netlist=None, log=print):
     text = Path(netlist).read_text()
     given = parse(text)
     try:
-        netlist_check()(text)
+        adder.check(text)
     except BlockError:
         raise
     except Exception as error:

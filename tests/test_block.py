@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,7 +12,6 @@ from eladia.build import ROOT
 
 CASE  = Path(__file__).resolve().parent / "cases" / "compare2.v"
 SUITE = "suite_compare2"
-KIT   = {"sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__buf_1"}
 
 GOOD = """
 module pipe (a, clk, pc0, pc1, pc2, pc3, q);
@@ -113,36 +111,8 @@ def test_escaped_names_from_the_router_match_plain_ones():
 
 
 # ----------------------------------------------------------------------
-# Stand-in netlist check
+# Netlist reader
 # ----------------------------------------------------------------------
-
-def test_the_stand_in_check_takes_a_good_netlist():
-    assert block.stand_in_check(GOOD, kit=KIT).top == "pipe"
-
-
-@pytest.mark.parametrize("edit, fault", [
-    (lambda text: text.replace("sky130_fd_sc_hd__dfxtp_1 r", "sky130_fd_sc_hd__dfxtp_9 r"), "unknown cell"),
-    (lambda text: text.replace("el_ecrl_buf_1 b1", "el_ecrl_inv_1 b1"), "unknown cell"),
-    (lambda text: text.replace(".PC(pc1)", ".PC(s)"), "PC is tied to s"),
-    (lambda text: text.replace(".PC(pc1)", ".PC(clk)"), "PC is tied to clk"),
-    (lambda text: text.replace(".PC(pc1)", ""), "PC is tied to nothing"),
-    (lambda text: text.replace(".A_N(t_n)", ".A_N(s_n)"), "split over pc1 and pc0"),
-    (lambda text: text.replace(".A(s)", ".A(a)"), "split over no PC gate and pc0"),
-    (lambda text: text.replace(".A(s)", ".C(s)"), "has no pin C"),
-])
-def test_the_stand_in_check_refuses(edit, fault):
-    with pytest.raises(block.BlockError, match=fault):
-        block.stand_in_check(edit(GOOD), kit=KIT)
-
-
-def test_a_pair_split_in_either_order_is_refused():
-    first = GOOD.replace(".A(t)", ".A(s)")
-    second = GOOD.replace(".A_N(t_n)", ".A_N(s_n)")
-    with pytest.raises(block.BlockError, match="split over pc0 and pc1"):
-        block.stand_in_check(first, kit=KIT)
-    with pytest.raises(block.BlockError, match="split over pc1 and pc0"):
-        block.stand_in_check(second, kit=KIT)
-
 
 @pytest.mark.parametrize("text, fault", [
     (GOOD + GOOD, "2 modules"),
@@ -230,7 +200,7 @@ def test_a_bad_netlist_stops_before_the_flow(tmp_path, capsys):
     netlist.write_text(CASE.read_text().replace(".PC(pc2)", ".PC(clk)"))
     shutil.rmtree(block.RUNS / "suite_refused", ignore_errors=True)
     assert cli.main(["block", "--netlist", str(netlist)]) == 2
-    assert "PC is tied to clk, not to a pc port" in capsys.readouterr().err
+    assert "PC is tied to net clk, not to a port pc0 to pc3" in capsys.readouterr().err
     assert not (block.RUNS / "suite_refused").exists()
 
 
@@ -239,10 +209,3 @@ def test_a_netlist_named_as_the_adder_is_refused(tmp_path, capsys):
     netlist.write_text(CASE.read_text())
     assert cli.main(["block", "--netlist", str(netlist)]) == 2
     assert "write over the adder" in capsys.readouterr().err
-
-
-def test_the_adder_without_its_generator_stops_plainly(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "eladia.adder", None)
-    monkeypatch.delattr(sys.modules["eladia"], "adder", raising=False)
-    assert cli.main(["block"]) == 2
-    assert "eladia.adder is not in this tree" in capsys.readouterr().err

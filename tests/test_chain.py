@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from eladia import cells, chain, char, cli, sim
+from eladia import cells, chain, char, sim
 from eladia.build import ROOT
+
+from test_sim import near, stops
 
 BUILD     = ROOT / "build"
 BUFFER    = "el_ecrl_buf_1"
@@ -18,18 +20,6 @@ PERIOD    = 1 / FREQUENCY
 CAPACITOR = 10e-15
 RESISTOR  = 10e3
 VDD       = 1.8
-
-
-def near(expected, share):
-    return pytest.approx(expected, rel=share, abs=0)
-
-
-def stops(argv, message, capsys):
-    status = cli.main(argv)
-    error = capsys.readouterr().err
-    assert status == 2, error
-    assert error.startswith("eladia: ")
-    assert message in error
 
 
 # ----------------------------------------------------------------------

@@ -8,8 +8,10 @@ import subprocess
 
 import pytest
 
-from eladia import cli, mc, sim
+from eladia import mc, sim
 from eladia.build import ROOT
+
+from test_sim import stops
 
 EXTRACTED = ROOT / "build" / "extracted"
 BUFFER    = "el_ecrl_buf_1"
@@ -22,14 +24,6 @@ SIGNOFF   = ROOT / "build" / "signoff" / "eladia.sim.eval" / "spec" / "eval"
 # Seeds 1 and 2 of el_ecrl_buf_1 swing 0.9692 and 0.9649 at tt, so a
 # tolerance of 1% would not tell one seed from another. This one does.
 AGREE = 1e-4
-
-
-def stops(argv, message, capsys):
-    status = cli.main(argv)
-    error = capsys.readouterr().err
-    assert status == 2, error
-    assert error.startswith("eladia: ")
-    assert message in error
 
 
 def tt():

@@ -8,7 +8,7 @@ The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngsp
 
 | Command | What it does |
 |---|---|
-| `make library` | installs the package and its pinned dependencies into build/venv, builds every laid-out cell, characterises it at tt_025C_1v80 and ss_100C_1v60, writes its Verilog model and routes the test block tests/cases/compare2.v, all into build/ |
+| `make library` | installs the package and its pinned dependencies into build/venv, builds every laid-out cell, characterises it at tt_025C_1v80 and ss_100C_1v60, writes its Verilog model and routes the adder block with `eladia block`, all into build/ |
 | `make test` | runs the project's pytest suite, then `signoff run signoff/eladia.toml` |
 
 `make views` copies the built views into cells/ and the Liberty files into lib/ for a commit. CI never runs it, so signoff compares the committed views with the ones CI has just built.
