@@ -49,18 +49,16 @@ The plan's layout generator is LibreCell's lclayout, pinned to 0.0.18, the newes
 
 ## 6. CI time
 
-.ci/run prints the minutes of each stage. The runs below were .ci/run on fresh clones of the commit that added el_ecrl_xor2_1, el_cmos2ad_1 and el_ad2cmos_1, with an empty HOME, once on all 8 cores of the machine and once pinned by taskset to two of them. In the two-core run the characterisation pool still started eight workers, because it was then sized by the machine's core count. It is now sized by the cores the process may run on. The budgets are those of the plan, section 11.
+.ci/run prints the minutes of each stage. The 8-core column is .ci/run on a fresh clone of the commit that carries the sized cells and routes the adder, with an empty HOME, on all 8 cores of the machine. The 2-core column is older, a fresh clone of the commit that added eladia block pinned by taskset to two cores, when every cell had its least widths and make library routed tests/cases/compare2.v. The budgets are those of the plan, section 11.
 
 | Stage | Budget, 8 cores (min) | Measured, 8 cores (min) | Budget, 2 cores (min) | Measured, 2 cores (min) |
 |---|---|---|---|---|
-| Install | 3 | 1.3 | 3 | 1.0 |
+| Install | 3 | 1.2 | 3 | 1.1 |
 | Build five cells | 6 | 0.2 | 15 | 0.2 |
-| Characterise two corners | 4 | 6.6 | 12 | 12.1 |
-| Block | 5 | not run | 10 | 1.8 |
-| Own tests | 2 | 10.0 | 4 | 10.2 |
-| signoff run | 20 | 0.5 | 45 | 1.0 |
-| Total | 40 | 18.5 | 89 | 24.6 |
+| Characterise two corners | 4 | 4.7 | 12 | 11.3 |
+| Block | 5 | 1.7 | 10 | 1.8 |
+| Own tests | 2 | 11.3 | 4 | 15.3 |
+| signoff run | 20 | 1.1 | 45 | 3.3 |
+| Total | 40 | 20.1 | 89 | 33.1 |
 
-Characterisation and the own tests run over their budgets on both, and signoff/pending lists both.
-
-The block row is from .ci/run on a fresh clone of the commit that added eladia block, with an empty HOME and pinned by taskset to two cores. `make library` printed 1.8 min for the block, which routes tests/cases/compare2.v. In the same run the install took 1.1 min, characterisation 11.3 min, the own tests 15.3 min, signoff 3.3 min and the whole run 33.1 min, and signoff ended SIGNOFF OPEN. The block was not timed on 8 cores.
+Characterisation and the own tests run over their budgets, and signoff/pending lists both. In the 8-core run pytest gave 749 passed and 15 expected failures, and signoff ended SIGNOFF OPEN with both planted faults caught. The sized cells and the adder were not timed on two cores.
