@@ -222,7 +222,7 @@ Each laid-out cell was run at the widths of the cell table before the sizing stu
      - no row
      - 49
 
-el_ecrl_buf_1 at ss_100C_1v60 and el_ecrl_nand2_1 at ss_100C_1v60 fall below the rate of 0.995. el_ecrl_buf_1 at tt_025C_1v80 meets it with one failing sample in 200. The mean minus 4 sigma of the swing is below 0.90 for el_ecrl_buf_1 and el_ecrl_nand2_1 at both corners, so these two cells do not meet the margin spread of the specification, which is taken at ss_100C_1v60. el_ecrl_xor2_1 and el_cmos2ad_1 meet it at both corners. The least margin of any sample is 0.9954. signoff/pending lists both rates under plan:rate.
+el_ecrl_buf_1 at ss_100C_1v60 and el_ecrl_nand2_1 at ss_100C_1v60 fall below the rate of 0.995. el_ecrl_buf_1 at tt_025C_1v80 meets it with one failing sample in 200. The mean minus 4 sigma of the swing is below 0.90 for el_ecrl_buf_1 and el_ecrl_nand2_1 at both corners, so these two cells do not meet the margin spread of the specification, which is taken at ss_100C_1v60. el_ecrl_xor2_1 and el_cmos2ad_1 meet it at both corners. The least margin of any sample is 0.9954. Both rates stood in signoff/pending until the sizes of section 5 met them.
 
 The failing samples are listed below with their swing. Every one of them swings below 0.90 with a margin above 0.996, and no sample failed to run.
 
