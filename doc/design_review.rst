@@ -75,12 +75,12 @@ The twelve findings of the plan's review are listed below.
      - The PC-open fault could pass the swing row when the driver was built from the faulty cell.
      - medium
      - The bench drives the cell from ideal sources and the swing is signed by the model's output.
-     - tests/faults/pc_open.patch cuts the pull-up of Y in el_ecrl_buf_1, and signoff reports it caught by the swing row of that cell at -0.964 of PC. The eval bench drives the cell under test from ideal sources. tests/test_eval.py fails the swing of a constant valid pair. The fan-out of the eval bench is two el_ecrl_buf_1, so the fault lands in the loads too, though they drive nothing of the cell under test.
+     - tests/faults/pc_open.patch cuts the pull-up of Y in el_ecrl_buf_1, and signoff reports it caught by the swing row of that cell. At the least widths it read -0.964 of PC, and the patch now cuts the lane from Y to the three fingers of MP1 of the sized cell. The eval bench drives the cell under test from ideal sources. tests/test_eval.py fails the swing of a constant valid pair. The fan-out of the eval bench is two el_ecrl_buf_1, so the fault lands in the loads too, though they drive nothing of the cell under test.
    * - R12
      - Replacing a cell in the block dropped it from the routed check.
      - medium
      - The block generator places every cell in signoff's list that has a layout.
-     - Not built yet. The generator test is step 5.
+     - eladia/adder.py refuses to write a netlist in which a laid-out cell has no instance, and tests/test_adder.py fails when a listed cell is missing. signoff's routed check passes the use of each of the five laid-out cells in the routed adder (eladia adder block, section 6.3).
 
 3. Cases of the second review
 =============================
@@ -96,7 +96,7 @@ The second review of the plan raised the cases below. Each stands in signoff/pen
      - Rule carried forward
    * - S1
      - el_cmos2ad_1 takes a static input that may go straight to the opposite level. A change after the outputs split but while PC is still high flips the pair under the next stage.
-     - Hold of el_cmos2ad_1's input lasts to the end of PC's falling ramp, 2 T/4 plus half the ramp after PC's 50% rise, and the Verilog model gives x on a violation. tests/test_hold.py replays the hold on the extracted cell at the 0.3 ns and 15 ns slews, and tests/test_verilog.py shows x from a move of A while PC is high. The notifier of the $setuphold is not exercised, because Icarus Verilog runs no timing check, and signoff/pending lists it as plan:case:cmos2ad_notifier. The block's constraint on its static inputs is step 5.
+     - Hold of el_cmos2ad_1's input lasts to the end of PC's falling ramp, 2 T/4 plus half the ramp after PC's 50% rise, and the Verilog model gives x on a violation. tests/test_hold.py replays the hold on the extracted cell at the 0.3 ns and 15 ns slews, and tests/test_verilog.py shows x from a move of A while PC is high. The notifier of the $setuphold is not exercised, because Icarus Verilog runs no timing check, and signoff/pending lists it as plan:case:cmos2ad_notifier. The block's SDC times the static inputs from the fall of pc0, so that they change only while pc0 is low (eladia adder block, section 5.2).
    * - S2
      - An energy window of one PC period holds only one edge of the hd cell, so the comparison is off by up to a factor of two.
      - Both cells are integrated over two consecutive PC periods, one rise and one fall, and the sum is halved. eladia char does this for the eladia cells, and tests/test_energy.py fails for a single-period window or a missing halving. The chain bench takes the eladia cell and the hd cell over the same two periods of one run, halved, and tests/test_chain.py holds it to CV^2/2 for a capacitor charged in one of them (eladia energy per cycle beside the kit, section 2).
@@ -184,7 +184,7 @@ The second round of the plan review raised the five rows below. A row whose part
      - el_cmos2ad_1 written as an ff can fail signoff logic and mislead the block, because a static input may rise while PC is high.
      - high
      - The cell is modelled as a latch enabled while PC is high, or driven by vectors in which A moves only while PC is low. The block's static inputs change only while pc0 is low.
-     - signoff logic, liberty and arcs pass on el_cmos2ad_1 at tt_025C_1v80 and ss_100C_1v60 with its own vectors, in which A moves only while PC is low, and an ff model. The latch form passed too, and an ff under precharge failed logic in 4 of 8 items, as the case says (eladia cell models, section 5). The block's function test is step 5.
+     - signoff logic, liberty and arcs pass on el_cmos2ad_1 at tt_025C_1v80 and ss_100C_1v60 with its own vectors, in which A moves only while PC is low, and an ff model. The latch form passed too, and an ff under precharge failed logic in 4 of 8 items, as the case says (eladia cell models, section 5). tests/test_adder.py moves the adder's static inputs only while pc0 is low and fails when they move while it is high.
    * - T5
      - el_ad2cmos_1 was never driven through a null pair at transistor level.
      - medium
@@ -255,7 +255,29 @@ The faults of the plan that this project has built are listed below, with what s
    * - PC cut from the pull-up of Y in el_ecrl_buf_1
      - tests/faults/pc_open.patch
      - spec:swing_el_ecrl_buf_1
-     - caught by the swing row of el_ecrl_buf_1, -0.964 of PC at ss_100C_1v60
+     - caught by the swing row of el_ecrl_buf_1, -0.964 of PC at ss_100C_1v60 at the least widths, and -0.877 of PC on the sized cell, whose patch cuts the lane from Y to the fingers of MP1
 
 Neither fault has a build step. signoff extracts the patched layout itself in the copy it runs. ``signoff extract`` as a build step stops on the patched cell, because the layout no longer matches the schematic, and signoff counts a failed build as no catch.
+
+8. Block findings of the second round
+=====================================
+
+A routing probe of the second round placed eladia cells among kit cells and routed them. Its findings are listed below with what the block flow does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Row
+     - Finding
+     - Taken
+     - Covered by
+   * - B1
+     - The platform's pdn.tcl refused a 28.5 um core with PDN-0185, too narrow for its met4 straps.
+     - block/config.mk sets a die of 64.4 by 64.6 um and a core 54.28 um wide, which holds two met4 and two met5 straps.
+     - make library routes the adder on every CI run, and signoff's routed check passes DRC and LVS on its merged GDS (eladia adder block, section 6.3).
+   * - B2
+     - The router used the PC pins of abutted cells of one phase as wire.
+     - Allowed. The PC pin is met1 of the PC net, and no cell is added on it.
+     - tests/test_block.py fails when a PC or dual-rail net of the routed netlist passes through a cell the netlist did not place.
 
