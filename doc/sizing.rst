@@ -285,7 +285,7 @@ The copy reads the mean 0.9% high and the floor 0.3% high, and both fail the lim
 3.2 Sweeps
 ----------
 
-Every point below ran 200 samples, seeds 1 to 200, in the ss_mm section of the kit at ss_100C_1v60. The energy is the toggling figure per cycle at tt_025C_1v80 and 10 MHz. el_ecrl_buf_1 and el_ecrl_nand2_1 were swept over the whole grid by ``python -m eladia.sizing CELL``. el_ecrl_xor2_1 and el_cmos2ad_1 were swept over each width at the other's minimum by ``python -m eladia.sizing CELL --pullup 0.42,0.84,1.26 --evaluation 0.42`` and ``--pullup 0.42 --evaluation 0.84,1.26``, which ``--cross`` now runs as one, and el_ad2cmos_1 by ``python -m eladia.sizing el_ad2cmos_1 --cross``.
+Every point below ran 200 samples, seeds 1 to 200, in the ss_mm section of the kit at ss_100C_1v60. The energy is the toggling figure per cycle at tt_025C_1v80 and 10 MHz. The sites are those of the layout the generator draws at the point (eladia cell layout, section 6.5), and no plan where it draws none. el_ecrl_buf_1 and el_ecrl_nand2_1 were swept over the whole grid by ``python -m eladia.sizing CELL``. el_ecrl_xor2_1 and el_cmos2ad_1 were swept over each width at the other's minimum by ``python -m eladia.sizing CELL --pullup 0.42,0.84,1.26 --evaluation 0.42`` and ``--pullup 0.42 --evaluation 0.84,1.26``, which ``--cross`` now runs as one, and el_ad2cmos_1 by ``python -m eladia.sizing el_ad2cmos_1 --cross``.
 
 The points of el_ecrl_buf_1 are listed below.
 
@@ -294,6 +294,7 @@ The points of el_ecrl_buf_1 are listed below.
 
    * - Pull-up (um)
      - Evaluation (um)
+     - Sites
      - Rate
      - Swing mean
      - Swing sigma
@@ -304,6 +305,7 @@ The points of el_ecrl_buf_1 are listed below.
      - Energy (fJ)
    * - 0.42
      - 0.42
+     - 4
      - 0.695
      - 0.9043
      - 0.0063
@@ -314,6 +316,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 17.66
    * - 0.42
      - 0.84
+     - 6
      - 0.965
      - 0.9091
      - 0.0058
@@ -324,6 +327,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 18.82
    * - 0.42
      - 1.26
+     - no plan
      - 0.885
      - 0.9059
      - 0.0050
@@ -334,6 +338,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 20.27
    * - 0.84
      - 0.42
+     - 6
      - 1.000
      - 0.9312
      - 0.0092
@@ -344,6 +349,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 19.86
    * - 0.84
      - 0.84
+     - no plan
      - 1.000
      - 0.9447
      - 0.0082
@@ -354,6 +360,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 24.73
    * - 0.84
      - 1.26
+     - no plan
      - 1.000
      - 0.9470
      - 0.0067
@@ -364,6 +371,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 27.24
    * - 1.26
      - 0.42
+     - 8
      - 1.000
      - 0.9423
      - 0.0080
@@ -374,6 +382,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 22.45
    * - 1.26
      - 0.84
+     - no plan
      - 1.000
      - 0.9532
      - 0.0074
@@ -384,6 +393,7 @@ The points of el_ecrl_buf_1 are listed below.
      - 27.86
    * - 1.26
      - 1.26
+     - no plan
      - 1.000
      - 0.9547
      - 0.0062
@@ -400,6 +410,7 @@ The points of el_ecrl_nand2_1 are listed below.
 
    * - Pull-up (um)
      - Evaluation (um)
+     - Sites
      - Rate
      - Swing mean
      - Swing sigma
@@ -410,6 +421,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - Energy (fJ)
    * - 0.42
      - 0.42
+     - 6
      - 0.960
      - 0.9105
      - 0.0066
@@ -420,6 +432,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 18.52
    * - 0.42
      - 0.84
+     - 10
      - 1.000
      - 0.9473
      - 0.0049
@@ -430,6 +443,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 16.84
    * - 0.42
      - 1.26
+     - no plan
      - 1.000
      - 0.9670
      - 0.0032
@@ -440,6 +454,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 15.56
    * - 0.84
      - 0.42
+     - 6
      - 1.000
      - 0.9241
      - 0.0048
@@ -450,6 +465,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 21.21
    * - 0.84
      - 0.84
+     - no plan
      - 1.000
      - 0.9529
      - 0.0038
@@ -460,6 +476,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 18.90
    * - 0.84
      - 1.26
+     - no plan
      - 1.000
      - 0.9692
      - 0.0026
@@ -470,6 +487,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 17.21
    * - 1.26
      - 0.42
+     - no plan
      - 1.000
      - 0.9356
      - 0.0036
@@ -480,6 +498,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 24.17
    * - 1.26
      - 0.84
+     - no plan
      - 1.000
      - 0.9588
      - 0.0030
@@ -490,6 +509,7 @@ The points of el_ecrl_nand2_1 are listed below.
      - 21.26
    * - 1.26
      - 1.26
+     - no plan
      - 1.000
      - 0.9724
      - 0.0021
@@ -506,6 +526,7 @@ The points of el_ecrl_xor2_1 are listed below.
 
    * - Pull-up (um)
      - Evaluation (um)
+     - Sites
      - Rate
      - Swing mean
      - Swing sigma
@@ -516,6 +537,7 @@ The points of el_ecrl_xor2_1 are listed below.
      - Energy (fJ)
    * - 0.42
      - 0.42
+     - 8
      - 1.000
      - 0.9414
      - 0.0041
@@ -526,6 +548,7 @@ The points of el_ecrl_xor2_1 are listed below.
      - 7.44
    * - 0.84
      - 0.42
+     - no plan
      - 1.000
      - 0.9474
      - 0.0034
@@ -536,6 +559,7 @@ The points of el_ecrl_xor2_1 are listed below.
      - 8.26
    * - 1.26
      - 0.42
+     - no plan
      - 1.000
      - 0.9538
      - 0.0029
@@ -546,6 +570,7 @@ The points of el_ecrl_xor2_1 are listed below.
      - 9.50
    * - 0.42
      - 0.84
+     - no plan
      - 1.000
      - 0.9665
      - 0.0030
@@ -556,6 +581,7 @@ The points of el_ecrl_xor2_1 are listed below.
      - 7.46
    * - 0.42
      - 1.26
+     - no plan
      - 1.000
      - 0.9789
      - 0.0023
@@ -572,6 +598,7 @@ The points of el_cmos2ad_1 are listed below.
 
    * - Pull-up (um)
      - Evaluation (um)
+     - Sites
      - Rate
      - Swing mean
      - Swing sigma
@@ -582,6 +609,7 @@ The points of el_cmos2ad_1 are listed below.
      - Energy (fJ)
    * - 0.42
      - 0.42
+     - 6
      - 1.000
      - 0.9973
      - 0.0002
@@ -592,6 +620,7 @@ The points of el_cmos2ad_1 are listed below.
      - 13.85
    * - 0.84
      - 0.42
+     - 8
      - 1.000
      - 0.9982
      - 0.0001
@@ -602,6 +631,7 @@ The points of el_cmos2ad_1 are listed below.
      - 13.08
    * - 1.26
      - 0.42
+     - no plan
      - 1.000
      - 0.9986
      - 0.0001
@@ -612,6 +642,7 @@ The points of el_cmos2ad_1 are listed below.
      - 13.06
    * - 0.42
      - 0.84
+     - no plan
      - 1.000
      - 0.9972
      - 0.0002
@@ -622,6 +653,7 @@ The points of el_cmos2ad_1 are listed below.
      - 13.87
    * - 0.42
      - 1.26
+     - no plan
      - 1.000
      - 0.9970
      - 0.0002
@@ -638,6 +670,7 @@ The points of el_ad2cmos_1 are listed below.
 
    * - Pull-up (um)
      - Evaluation (um)
+     - Sites
      - Rate
      - Swing mean
      - Swing sigma
@@ -648,6 +681,7 @@ The points of el_ad2cmos_1 are listed below.
      - Energy (fJ)
    * - 0.42
      - 0.42
+     - 8
      - 1.000
      - no row
      - no row
@@ -658,6 +692,7 @@ The points of el_ad2cmos_1 are listed below.
      - 22.84
    * - 0.84
      - 0.42
+     - no plan
      - 1.000
      - no row
      - no row
@@ -668,6 +703,7 @@ The points of el_ad2cmos_1 are listed below.
      - 23.79
    * - 1.26
      - 0.42
+     - no plan
      - 1.000
      - no row
      - no row
@@ -678,6 +714,7 @@ The points of el_ad2cmos_1 are listed below.
      - 24.42
    * - 0.42
      - 0.84
+     - no plan
      - 1.000
      - no row
      - no row
@@ -688,6 +725,7 @@ The points of el_ad2cmos_1 are listed below.
      - 24.08
    * - 0.42
      - 1.26
+     - no plan
      - 1.000
      - no row
      - no row

@@ -24,7 +24,6 @@ WINDOW      = 2                        # periods measured, then halved
 STEPS       = 500                      # least time points in a period
 MAX_STEP    = 0.2e-9                   # s, the sense latch's flip at 1 MHz reads 18% low at 2 ns
 BALANCE     = char.BALANCE
-LEVEL       = "{vdd}"
 
 # Terminal charges of each transistor in drain, gate, source, bulk order
 CHARGES    = ("qd", "qg", "qs", "qb")
@@ -57,24 +56,6 @@ def kit_name(cell):
 # Waveforms
 # ----------------------------------------------------------------------
 
-def trapezoid(phase, period, levels):
-    """A rail shaped like the PC of a phase, up in the periods whose level is 1."""
-    quarter = period / 4
-    edges = []
-    for index, level in enumerate(levels):
-        if level:
-            start = index * period + phase * quarter
-            edges += [(start, quarter, LEVEL), (start + 2 * quarter, quarter, "0")]
-    return bench.pwl("0", edges)
-
-
-def stepped(levels, period, offset=0.0, edge=KIT_EDGE):
-    """A static rail that takes each period's level at offset into the period."""
-    edges = [(index * period + offset, edge, LEVEL if level else "0")
-             for index, level in enumerate(levels) if index and level != levels[index - 1]]
-    return bench.pwl(LEVEL if levels[0] else "0", edges)
-
-
 def window(cell, period):
     """Start of the measured periods of the cell under test, at a quiet point of its cycle."""
     quarter = period / 4
@@ -100,8 +81,8 @@ def ecrl_side(cell, kind, steps, period):
     quarter = period / 4
     lines = [f"* {cell.name}, {kind} data"]
     if "PC" in cell.ports:
-        lines.append(f"vpc_{tag} pc_{tag} 0 {trapezoid(CELL_PHASE, period, [1] * len(steps))}")
-    lines += [f"vpwr_{tag} vpwr_{tag} 0 {LEVEL}", f"vpb_{tag} vpb_{tag} 0 {LEVEL}"]
+        lines.append(f"vpc_{tag} pc_{tag} 0 {bench.trapezoid(CELL_PHASE, [1] * len(steps), period)}")
+    lines += [f"vpwr_{tag} vpwr_{tag} 0 {bench.VDD}", f"vpb_{tag} vpb_{tag} 0 {bench.VDD}"]
 
     pins = {}
     for pin in cell.statics:
@@ -109,15 +90,15 @@ def ecrl_side(cell, kind, steps, period):
         first, second = f"{tag}_{pin.lower()}_d1", f"{tag}_{pin.lower()}_d2"
         # Moves while the cell's PC is low, after the kit's chain delay
         lines += [f"v{tag}_{pin.lower()} {tag}_{pin.lower()}_src 0 "
-                  f"{stepped(levels, period, (CELL_PHASE - 1) * quarter + quarter / 8)}",
+                  f"{bench.stepped(levels, (CELL_PHASE - 1) * quarter + quarter / 8, KIT_EDGE, period)}",
                   f"x{first} {tag}_{pin.lower()}_src vgnd vnb vpb vpwr {first} {KIT_DRIVER}",
                   f"x{second} {first} vgnd vnb vpb vpwr {second} {KIT_DRIVER}"]
         pins[pin] = second
     for true in sorted({rail.removesuffix("_N") for rail in cell.inputs if rail not in cell.statics}):
         levels = pin_levels(steps, true)
         source = f"{tag}_{true.lower()}_src"
-        lines += [f"v{source} {source} 0 {trapezoid(0, period, levels)}",
-                  f"v{source}_n {source}_n 0 {trapezoid(0, period, [1 - level for level in levels])}"]
+        lines += [f"v{source} {source} 0 {bench.trapezoid(0, levels, period)}",
+                  f"v{source}_n {source}_n 0 {bench.trapezoid(0, [1 - level for level in levels], period)}"]
         before = (source, source + "_n")
         for stage, phase in enumerate(DRIVER_PHASES, 1):
             name = f"{tag}_{true.lower()}_d{stage}"
@@ -159,15 +140,15 @@ def kit_side(kit, cell, kind, steps, period):
     inputs = [port for port in kit.all_ports if port not in cells.SUPPLIES and port not in ("X", "Y")]
     output = next(port for port in kit.all_ports if port in ("X", "Y"))
     lines = [f"* {kit.name}, {kind} data",
-             f"vpwr_{tag} vpwr_{tag} 0 {LEVEL}",
-             f"vpb_{tag} vpb_{tag} 0 {LEVEL}"]
+             f"vpwr_{tag} vpwr_{tag} 0 {bench.VDD}",
+             f"vpb_{tag} vpb_{tag} 0 {bench.VDD}"]
     nodes = {}
     for pin in inputs:
         if pin not in {rail.removesuffix("_N") for rail in cell.inputs}:
             raise ChainError(f"{kit.name} has input {pin}, which {cell.name} has no rail of")
         source, first, second = (f"{tag}_{pin.lower()}_{part}" for part in ("src", "d1", "d2"))
         nodes[pin] = f"{tag}_{pin.lower()}"
-        lines += [f"v{source} {source} 0 {stepped(pin_levels(steps, pin), period)}",
+        lines += [f"v{source} {source} 0 {bench.stepped(pin_levels(steps, pin), 0.0, KIT_EDGE, period)}",
                   f"x{first} {source} vgnd vnb vpb vpwr {first} {KIT_DRIVER}",
                   f"x{second} {first} vgnd vnb vpb vpwr {second} {KIT_DRIVER}",
                   f"vi_{tag}_{pin.lower()} {second} {nodes[pin]} 0"]
@@ -284,8 +265,8 @@ def deck(cell, corner, frequency, paths, periods):
              *char.header(corner),
              *(f'.include "{path.resolve()}"' for path in dict.fromkeys(paths.values())), "",
              "* Shared supplies and the four power-clock phases",
-             f"vpwr vpwr 0 {LEVEL}", f"vpb vpb 0 {LEVEL}", "vgnd vgnd 0 0", "vnb vnb 0 0",
-             *(f"vpc{phase} pc{phase} 0 {trapezoid(phase, period, [1] * periods)}" for phase in range(4))]
+             f"vpwr vpwr 0 {bench.VDD}", f"vpb vpb 0 {bench.VDD}", "vgnd vgnd 0 0", "vnb vnb 0 0",
+             *(f"vpc{phase} pc{phase} 0 {bench.trapezoid(phase, [1] * periods, period)}" for phase in range(4))]
     sides = []
     for kind in DATA:
         steps = sim.data(cell, kind, periods)
@@ -497,7 +478,4 @@ def table(cell, found):
         rows.append([corner.name, f"{frequency / 1e6:g}",
                      *(f"{values[tag] * 1e15:.3f}" for tag in ("e_toggle", "e_constant", "k_toggle", "k_constant")),
                      f"{values['ratio']:.3f}"])
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = [f"{cell.name} beside {kit_name(cell)}, fJ per cycle"]
-    lines += ["  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines)
+    return "\n".join([f"{cell.name} beside {kit_name(cell)}, fJ per cycle", *bench.columns(rows)])

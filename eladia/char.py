@@ -404,13 +404,13 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
                    r"undefined parameter|no such vector|too (few|many) parameters", re.I | re.M)
 
 
-def ngspice(deck, folder):
-    """Run one deck in its folder; any error, failure or time-out raises."""
+def batch(deck, folder, name="char"):
+    """Run one deck in its folder: the log, and what ended the run badly, empty when nothing did."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    path = folder / "char.sp"
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = folder / "char.log"
+    log = folder / f"{name}.log"
     if not shutil.which("ngspice"):
         raise CharError("ngspice is not installed")
     command = ["ngspice", "-b", path.name]
@@ -422,12 +422,19 @@ def ngspice(deck, folder):
         try:
             done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, env=environment, timeout=TIMEOUT)
+            status = f"ngspice failed with exit {done.returncode}" if done.returncode else ""
         except subprocess.TimeoutExpired:
-            raise CharError(f"ngspice did not finish in {TIMEOUT} s; see {log}") from None
-    text = log.read_text(errors="replace")
+            status = f"ngspice did not finish in {TIMEOUT} s"
+    return log.read_text(errors="replace"), status
+
+
+def ngspice(deck, folder):
+    """Run one deck in its folder; any error, failure or time-out raises."""
+    text, status = batch(deck, folder)
+    log = folder / "char.log"
+    if status:
+        raise CharError(f"{status}; see {log}")
     found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode != 0:
-        raise CharError(f"ngspice failed with exit {done.returncode}; see {log}")
     if found:
         raise CharError(f"ngspice reported '{found[0][:160]}'; see {log}")
     return text

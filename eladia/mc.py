@@ -3,11 +3,8 @@
 # ----------------------------------------------------------------------
 
 import json
-import os
 import re
-import shutil
 import statistics
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -22,7 +19,6 @@ SIGMAS  = 4
 SPREAD  = ("swing", "margin")
 GLOBAL  = "mc"                 # the kit's section of global process spread
 MARK    = "eladia_sample"
-TIMEOUT = char.TIMEOUT         # s, for one worker's session
 
 
 class McError(RuntimeError):
@@ -110,23 +106,7 @@ def control(cell, seeds):
 
 def session(deck, folder):
     """Log of one ngspice session, and what went wrong with it as a whole."""
-    if not shutil.which("ngspice"):
-        raise McError("ngspice is not installed")
-    (folder / ".spiceinit").write_text("\n".join(char.SPICEINIT) + "\n")
-    (folder / "mc.sp").write_text(deck)
-    log = folder / "mc.log"
-    command = ["ngspice", "-b", "mc.sp"]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL"] + command
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment, timeout=TIMEOUT)
-            status = f"ngspice ended with exit {done.returncode}" if done.returncode else ""
-        except subprocess.TimeoutExpired:
-            status = f"ngspice did not finish in {TIMEOUT} s"
-    return log.read_text(errors="replace"), status
+    return char.batch(deck, folder, "mc")
 
 
 def samples(name, text, seeds, status=""):
@@ -279,11 +259,6 @@ def number(value, form=".4f"):
     return "-" if value is None else format(value, form)
 
 
-def columns(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    return ["  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in rows]
-
-
 def table(result):
     first, last = result["seeds"]
     verdict = "meets" if result["meets_rate"] else "below"
@@ -296,7 +271,7 @@ def table(result):
             rows.append([figure, number(values["mean"]), number(values["sigma"], ".5f"),
                          number(values["floor"]), number(values["least"]),
                          str(values["least_seed"] or "-"), str(values["count"])])
-        lines += ["", *columns(rows)]
+        lines += ["", *bench.columns(rows)]
     lines += ["", f"failing samples: {len(result['failing'])}"]
     if result["failing"]:
         kinds = [kind for kind in ("swing", "margin", "correct") if any(kind in row for row in result["failing"])]
@@ -304,5 +279,5 @@ def table(result):
         for row in result["failing"]:
             rows.append([str(row["seed"]), *(number(row.get(kind), "g" if kind == "correct" else ".4f")
                                               for kind in kinds), row["reason"] or "-"])
-        lines += columns(rows)
+        lines += bench.columns(rows)
     return "\n".join(lines)

@@ -190,6 +190,4 @@ def table(cell, found):
         rows.append([name, *(f"{values[kind]:g}" if kind == "correct" else f"{values[kind]:.4f}"
                              for kind in kinds),
                      *(f"{values[f'energy_{kind}'] * 1e15:.3f}" for kind in DATA)])
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    return "\n".join("  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip()
-                     for row in rows)
+    return "\n".join(bench.columns(rows))

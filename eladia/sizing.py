@@ -233,9 +233,7 @@ def table(result):
                      *(f"{row[f'{figure}_{kind}']:.4f}" if row[f"{figure}_{kind}"] is not None else "-"
                        for figure in ("swing", "margin") for kind in ("mean", "sigma", "floor")),
                      f"{row['energy'] * 1e15:.2f}"])
-    widths = [max(len(line[column]) for line in rows) for column in range(len(rows[0]))]
-    lines = ["  ".join(word.ljust(width) for word, width in zip(line, widths)).rstrip() for line in rows]
-    lines.append(f"chosen: {result['chosen']}")
+    lines = [*bench.columns(rows), f"chosen: {result['chosen']}"]
     return "\n".join(lines)
 
 

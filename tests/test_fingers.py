@@ -177,12 +177,13 @@ def test_each_nand2_tree_finger_reaches_a_contact_of_its_gate_net():
         assert nets == {gates[device]}, f"a {device} finger reaches {sorted(nets)}"
 
 
+@pytest.mark.parametrize("key, net", [("nand2_tree", "n1"), ("buf_pull", "PC")])
 @pytest.mark.parametrize("kept, pieces", [((), 3), ((0,), 2), ((1,), 2)])
-def test_n1_without_its_whole_wire_is_refused(kept, pieces):
-    plan = ecrl.NAND2_1_N2
+def test_a_net_without_its_whole_met1_join_is_refused(key, net, kept, pieces):
+    cell, plan, _ = VARIANTS[key]
     wires = tuple(wire for index, wire in enumerate(plan.wires) if index in kept)
-    with pytest.raises(ecrl.DrawError, match=f"net n1 lies on {pieces} separate li1 pieces"):
-        ecrl.render(VARIANTS["nand2_tree"][0], dataclasses.replace(plan, wires=wires))
+    with pytest.raises(ecrl.DrawError, match=f"net {net} lies on {pieces} separate li1 pieces"):
+        ecrl.render(cell, dataclasses.replace(plan, wires=wires))
 
 
 def test_y_n_contacts_left_apart_are_refused():
@@ -261,14 +262,6 @@ def test_each_pc_contact_lands_on_the_bus(key):
     cuts = canvas.region(ecrl.MCON) & bus
     xs = sorted(ecrl.um(item.x) for item in plan.pfets if isinstance(item, ecrl.Contact) and item.net == "PC")
     assert sorted(cut.bbox().center().x for cut in cuts.each()) == xs
-
-
-@pytest.mark.parametrize("kept, pieces", [((), 3), ((0,), 2), ((1,), 2)])
-def test_pc_without_its_whole_bus_is_refused(kept, pieces):
-    plan = ecrl.BUF_1_P2
-    wires = tuple(wire for index, wire in enumerate(plan.wires) if index in kept)
-    with pytest.raises(ecrl.DrawError, match=f"net PC lies on {pieces} separate li1 pieces"):
-        ecrl.render(VARIANTS["buf_pull"][0], dataclasses.replace(plan, wires=wires))
 
 
 def test_a_pull_up_finger_left_without_its_strap_is_refused():
