@@ -45,7 +45,7 @@ export PLACE_DENSITY = 0.40
 # ----------------------------------------------------------------------
 
 # A PC net is a supply of the adiabatic gates. The floorplan marks every
-# placed instance dont_touch, each stage that may add or swap a cell marks
+# eladia instance dont_touch, each stage that may add or swap a cell marks
 # the PC and dual-rail nets again, and clock-tree synthesis builds the tree
 # of clk alone.
 DONT_TOUCH = $(ELADIA_ROOT)/block/dont_touch.tcl
