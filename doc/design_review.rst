@@ -281,3 +281,18 @@ A routing probe of the second round placed eladia cells among kit cells and rout
      - Allowed. The PC pin is met1 of the PC net, and no cell is added on it.
      - tests/test_block.py fails when a PC or dual-rail net of the routed netlist passes through a cell the netlist did not place.
 
+9. Review of the documents
+==========================
+
+A review of the documents against the built cells found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - Row
+     - Finding
+     - Taken
+   * - D1
+     - Least-width levels given for the sized el_ecrl_buf_1, and no stated corner for the residual bound, conditions for the swing row or power-up order.
+     - Stated in eladia cell models, section 1, and eladia eval bench, section 3.

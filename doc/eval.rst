@@ -197,6 +197,8 @@ The figures above are those of the least widths. After the sizing study el_ecrl_
      - no row
      - 30 of 30
 
+Every swing row is met at the conditions of this bench, T = 100 ns with full 25 ns ramps and a fan-out of two el_ecrl_buf_1 with 2 fF on each of their outputs. The project's benches measure the swing at T = 100 ns only. At 50 MHz with 10 fF on each output, el_ecrl_nand2_1, el_ecrl_xor2_1 and el_cmos2ad_1 fail the row at ss_100C_1v60 and ss_n40C_1v60. The output that flips starts to follow PC only once PC is the pull-up's threshold above it, and a 0.42 um pull-up cannot charge 10 fF within a 5 ns ramp, so that output reaches its level only after hold has begun.
+
 4. Stage time
 =============
 

@@ -42,16 +42,18 @@ The levels on the extracted cells are listed below. Each range covers every inpu
      - el_ecrl_buf_1
      - el_ecrl_nand2_1
    * - residual of the output that fell, as PC reaches 0 V
-     - 0.558 V to 0.574 V
-     - 0.547 V to 0.571 V
+     - 0.400 V to 0.401 V
+     - 0.562 V to 0.594 V
    * - the same output a quarter period later, where the next PC rise starts
-     - 0.478 V to 0.505 V
-     - 0.469 V to 0.499 V
+     - 0.360 V to 0.365 V
+     - 0.484 V to 0.515 V
    * - lowest level of the low output during the PC fall
-     - -0.315 V to -0.283 V
-     - -0.328 V to -0.293 V
+     - -0.451 V to -0.447 V
+     - -0.312 V to -0.274 V
 
-test_residual_and_dip_of_the_extracted_cells in tests/test_energy.py measured these levels, printed them in the run ``build/venv/bin/python -m pytest -q -rP tests/test_energy.py -k residual`` and holds them to the bounds it states. The residual stays below 0.6 vdd, so Y and Y_N read 0 up to 0.6 vdd and 1 from 0.9 vdd, and no output is three-state.
+test_residual_and_dip_of_the_extracted_cells in tests/test_energy.py measured these levels on the sized cells and printed them in the run ``build/venv/bin/python -m pytest -q -s tests/test_energy.py -k residual``. It holds el_ecrl_nand2_1 to the bounds it states. The three-finger pull-ups of el_ecrl_buf_1 follow PC further down and draw its low output further below VGND, so its residual and quarter-period level lie below those bounds and its dip is deeper. The test keeps that cell as an expected failure.
+
+At tt_025C_1v80 and ss_100C_1v60 the output that fell stays below 0.6 vdd through wait, so Y and Y_N read 0 up to 0.6 vdd and 1 from 0.9 vdd, and no output is three-state. At ss_n40C_1v60 the output that fell in el_ecrl_nand2_1, el_ecrl_xor2_1 and el_cmos2ad_1 stays above 0.6 vdd through wait, and those cells fail the correct row of the eval bench there. Cold slow silicon raises the threshold of the hvt pull-ups, so the output that falls stops following PC sooner.
 
 The rows were checked on the extracted el_ecrl_buf_1 at tt_025C_1v80 with a 1 ns PC ramp and 4 fF on each output. With A high at the rising edge, Y rose to 1.80 V and Y_N stayed at 0 V. When the pair went to null 19 ns into the high part of PC, both outputs were unchanged 20 ns later. When the pair went instead to the opposite valid pair, the outputs had swapped 20 ns later. A gate is therefore transparent to a valid pair for the whole time PC is high, and only the four-phase order, in which the driver returns to null before it gives the next pair, keeps a stored value.
 
@@ -94,6 +96,8 @@ el_cmos2ad_1 takes a static CMOS level on A and makes the complement A_N inside 
 The transistors follow A for as long as PC is high, since A_N and A drive the two trees directly. A move of A in that time flips the outputs while the next stage holds, and an ECRL gate in hold takes the opposite pair. A move during PC's fall flips what is left of the high output in the same way. The hold of A therefore lasts from PC's rise to the end of PC's fall, and A may move only while PC is low. The model marks a move while PC is high with x, and the hold of section 7 covers the fall.
 
 The tree of the low output holds it at VGND from the move of A on, so el_cmos2ad_1 has no dip. On the extracted cell at tt_025C_1v80 with the 25 ns ramp and 2 fF, the output that fell kept 0.789 V to 0.797 V as PC reached 0 V and 0.743 V a quarter period later, and the low output stayed within 1 mV of VGND. test_residual_of_the_converter_reads_0_and_its_low_output_stays_at_vgnd in tests/test_energy.py printed these levels and holds the residual below 0.6 vdd.
+
+VPWR and VPB must be up before any PC rises, and no PC may exceed VPB, because the p+ diffusions of the pull-ups on PC would otherwise forward-bias into their n-well on VPB and could trigger latch-up.
 
 2. Liberty cell
 ===============
