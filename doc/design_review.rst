@@ -294,5 +294,5 @@ A review of the documents against the built cells found the faults below.
      - Finding
      - Taken
    * - D1
-     - Least-width levels given for the sized el_ecrl_buf_1, and no stated corner for the residual bound, conditions for the swing row or power-up order.
+     - Least-width levels given for the sized el_ecrl_buf_1 and el_ecrl_nand2_1, and no stated corner for the residual bound, conditions for the swing row or power-up order.
      - Stated in eladia cell models, section 1, and eladia eval bench, section 3.

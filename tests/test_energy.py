@@ -382,9 +382,9 @@ DIP              = (-0.36, -0.26)   # V, lowest level of the low output in the P
 
 # Cells whose levels fall outside the windows above, each with its reason
 RESIDUAL_MISSES = {
-    "el_ecrl_buf_1":  "listed miss: with the three-finger pull-ups the output that fell reads 0.400 V "
-                      "as PC reaches 0 and 0.360 V a quarter period later, and the dip reaches "
-                      "-0.451 V, each below its window (signoff/pending plan:case:buf_residual)",
+    "el_ecrl_buf_1":  "listed miss: with the three-finger pull-ups the residual, the level a quarter "
+                      "period later and the dip each lie below their windows "
+                      "(signoff/pending plan:case:buf_residual)",
     "el_ecrl_xor2_1": "listed miss: the Y_N residual a quarter period after the fall reaches "
                       "0.552 V and the Y dip only -0.232 V at tt; the windows were set from "
                       "el_ecrl_buf_1 and el_ecrl_nand2_1 (signoff/pending plan:case:xor2_residual)",
